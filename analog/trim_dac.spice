@@ -2,37 +2,37 @@
 
 * string
 XRTOP VBG TAP31 VSS rppd w=1u l=1213u $ upper part of the string, rppd like the taps so the ratio holds over temperature
-XRU30 TAP31 TAP30 VSS rppd w=6u l=21u $ 31 equal units of 6 um by 21 um, about 0.2 % sigma each, set a step near 0.92 mV at VREF
-XRU29 TAP30 TAP29 VSS rppd w=6u l=21u
-XRU28 TAP29 TAP28 VSS rppd w=6u l=21u
-XRU27 TAP28 TAP27 VSS rppd w=6u l=21u
-XRU26 TAP27 TAP26 VSS rppd w=6u l=21u
-XRU25 TAP26 TAP25 VSS rppd w=6u l=21u
-XRU24 TAP25 TAP24 VSS rppd w=6u l=21u
-XRU23 TAP24 TAP23 VSS rppd w=6u l=21u
-XRU22 TAP23 TAP22 VSS rppd w=6u l=21u
-XRU21 TAP22 TAP21 VSS rppd w=6u l=21u
-XRU20 TAP21 TAP20 VSS rppd w=6u l=21u
-XRU19 TAP20 TAP19 VSS rppd w=6u l=21u
-XRU18 TAP19 TAP18 VSS rppd w=6u l=21u
-XRU17 TAP18 TAP17 VSS rppd w=6u l=21u
-XRU16 TAP17 TAP16 VSS rppd w=6u l=21u
-XRU15 TAP16 TAP15 VSS rppd w=6u l=21u
-XRU14 TAP15 TAP14 VSS rppd w=6u l=21u
-XRU13 TAP14 TAP13 VSS rppd w=6u l=21u
-XRU12 TAP13 TAP12 VSS rppd w=6u l=21u
-XRU11 TAP12 TAP11 VSS rppd w=6u l=21u
-XRU10 TAP11 TAP10 VSS rppd w=6u l=21u
-XRU9 TAP10 TAP9 VSS rppd w=6u l=21u
-XRU8 TAP9 TAP8 VSS rppd w=6u l=21u
-XRU7 TAP8 TAP7 VSS rppd w=6u l=21u
-XRU6 TAP7 TAP6 VSS rppd w=6u l=21u
-XRU5 TAP6 TAP5 VSS rppd w=6u l=21u
-XRU4 TAP5 TAP4 VSS rppd w=6u l=21u
-XRU3 TAP4 TAP3 VSS rppd w=6u l=21u
-XRU2 TAP3 TAP2 VSS rppd w=6u l=21u
-XRU1 TAP2 TAP1 VSS rppd w=6u l=21u
-XRU0 TAP1 TAP0 VSS rppd w=6u l=21u
+XRU30 TAP31 TAP30 VSS rppd w=6u l=20.87u $ 31 equal units of 6 um by 20.87 um, about 0.2 % sigma each, set a step near 0.92 mV at VREF
+XRU29 TAP30 TAP29 VSS rppd w=6u l=20.87u
+XRU28 TAP29 TAP28 VSS rppd w=6u l=20.87u
+XRU27 TAP28 TAP27 VSS rppd w=6u l=20.87u
+XRU26 TAP27 TAP26 VSS rppd w=6u l=20.87u
+XRU25 TAP26 TAP25 VSS rppd w=6u l=20.87u
+XRU24 TAP25 TAP24 VSS rppd w=6u l=20.87u
+XRU23 TAP24 TAP23 VSS rppd w=6u l=20.87u
+XRU22 TAP23 TAP22 VSS rppd w=6u l=20.87u
+XRU21 TAP22 TAP21 VSS rppd w=6u l=20.87u
+XRU20 TAP21 TAP20 VSS rppd w=6u l=20.87u
+XRU19 TAP20 TAP19 VSS rppd w=6u l=20.87u
+XRU18 TAP19 TAP18 VSS rppd w=6u l=20.87u
+XRU17 TAP18 TAP17 VSS rppd w=6u l=20.87u
+XRU16 TAP17 TAP16 VSS rppd w=6u l=20.87u
+XRU15 TAP16 TAP15 VSS rppd w=6u l=20.87u
+XRU14 TAP15 TAP14 VSS rppd w=6u l=20.87u
+XRU13 TAP14 TAP13 VSS rppd w=6u l=20.87u
+XRU12 TAP13 TAP12 VSS rppd w=6u l=20.87u
+XRU11 TAP12 TAP11 VSS rppd w=6u l=20.87u
+XRU10 TAP11 TAP10 VSS rppd w=6u l=20.87u
+XRU9 TAP10 TAP9 VSS rppd w=6u l=20.87u
+XRU8 TAP9 TAP8 VSS rppd w=6u l=20.87u
+XRU7 TAP8 TAP7 VSS rppd w=6u l=20.87u
+XRU6 TAP7 TAP6 VSS rppd w=6u l=20.87u
+XRU5 TAP6 TAP5 VSS rppd w=6u l=20.87u
+XRU4 TAP5 TAP4 VSS rppd w=6u l=20.87u
+XRU3 TAP4 TAP3 VSS rppd w=6u l=20.87u
+XRU2 TAP3 TAP2 VSS rppd w=6u l=20.87u
+XRU1 TAP2 TAP1 VSS rppd w=6u l=20.87u
+XRU0 TAP1 TAP0 VSS rppd w=6u l=20.87u
 XRBOT TAP0 VSS VSS rppd w=1u l=2825u $ lower part, VREF sits near 0.69 of VBG
 
 * selection tree

@@ -1,14 +1,15 @@
-.subckt vtemp_amp VDD VSS VREF VBE VTEMP IB PD_H
+.subckt vtemp_amp VDD VSS VREF VBE OUT VTEMP IB PD_H PDB_H
 
 * bias
 XMB IB IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ takes 5 uA from the bias block
 XMT1 TAIL IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 5 uA of tail
-XML1 VTEMP IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ four units source 20 uA, enough to slew 5 pF of ADC input
-XML2 VTEMP IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XML3 VTEMP IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XML4 VTEMP IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMOFF IB PD_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
-XMCL VTEMP PD_H VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ holds VTEMP at ground in power-down
+XML1 OUT IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ four units source 20 uA, enough to slew 5 pF of ADC input
+XML2 OUT IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XML3 OUT IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XML4 OUT IB VDD VDD sg13_hv_pmos w=4u l=4u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XPD1 IB PDB_H VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u $ bias off in power-down
+XPD2 D2 PD_H VSS VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
+XMCL OUT PD_H VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ holds VTEMP at ground in power-down
 
 * input pair
 * FB goes to the diode side, because the output stage inverts
@@ -20,18 +21,19 @@ XM3 D1 D1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM4 D2 D1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * output stage
-XM6A VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ eight units at the load's density, so D2 rests near D1
-XM6B VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM6C VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM6D VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM6E VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM6F VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM6G VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM6H VTEMP D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM6A OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ eight units at the load's density, so D2 rests near D1
+XM6B OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM6C OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM6D OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM6E OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM6F OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM6G OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM6H OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XRZ D2 CZ VSS rppd w=1u l=20u $ nulling resistor, about 5 kohm
-XCC CZ VTEMP cap_cmim w=26u l=26u $ 1 pF
+XCC CZ OUT cap_cmim w=26u l=26u $ 1 pF
 
 * feedback network
+* OUT and VTEMP are joined at the top, and kept apart here so that a bench can break the loop
 XRIN VBE RIN1 VSS rhigh w=1u l=73u $ Rin, two units of about 100 kohm
 XRIN2 RIN1 FB VSS rhigh w=1u l=73u
 XRF1 FB RF1 VSS rhigh w=1u l=73u $ Rf, G units of the same rhigh

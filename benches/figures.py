@@ -1,0 +1,173 @@
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import MeasureError, period_averages, read_waves, ripple_pp, settled_value, settling_time, slope_fit, worst
+
+PERIOD = 8e-6
+FIRST_EDGE = 1e-6
+SLOPE = 14.0e-3
+SETTLE_TOLERANCE = 1.4e-3
+
+
+def nominal(temperature):
+    return 0.25 + SLOPE * (temperature + 40.0)
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def waves(name, signals):
+    return read_waves(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, signals)
+
+
+def first_period_after(time):
+    return FIRST_EDGE + PERIOD * math.ceil((time - FIRST_EDGE) / PERIOD - 1e-9)
+
+
+def rising_edge(time, value, level, after):
+    above = (value > level) & (time > after)
+    if not above.any():
+        return math.inf
+    index = int(np.argmax(above))
+    if index == 0:
+        return float(time[0])
+    t0, t1, v0, v1 = time[index - 1], time[index], value[index - 1], value[index]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def whole(wake=5e-6):
+    data = waves("whole.txt", ["vtemp", "ready", "vbg"])
+    time = data["time"]
+    start = first_period_after(wake)
+    final = settled_value(time, data["vtemp"], PERIOD)
+    settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final) + PERIOD
+    ready = rising_edge(time, data["ready"], setting("dvdd") / 2, wake)
+    if not math.isfinite(ready):
+        raise MeasureError("READY never rose")
+
+    show("t_wake_us", (max(settled, ready) - wake) * 1e6)
+    show("ready_margin_us", (ready - settled) * 1e6)
+    show("t_settle_us", (settled - wake) * 1e6)
+    show("vtemp_V", final)
+    show("vbg_V", settled_value(time, data["vbg"], PERIOD))
+    show("vtemp_error_C", (final - nominal(setting("temp"))) / SLOPE)
+
+
+def tempco(temperatures=(-40.0, 0.0, 27.0, 55.0, 85.0)):
+    values = []
+    for temperature in temperatures:
+        data = waves(f"tempco_{temperature:g}.txt", ["vtemp"])
+        values.append(settled_value(data["time"], data["vtemp"], PERIOD))
+    values = np.array(values)
+    ends = [temperatures.index(t) for t in (-40.0, 27.0, 85.0)]
+    slope, _, _ = slope_fit(np.array(temperatures)[ends], values[ends])
+    show("sens_mV_per_C", slope * 1e3)
+    fit_slope, fit_intercept, residuals = slope_fit(np.array(temperatures), values)
+    show("fit_slope_mV_per_C", fit_slope * 1e3)
+    show("fit_vtemp27_V", fit_intercept + 27.0 * fit_slope)
+    show("bow_C", worst(residuals) / fit_slope)
+    for temperature, value in zip(temperatures, values):
+        print(f"vtemp_at_{int(temperature) + 40} = {value:.6g}")
+    committed = json.loads((Path(__file__).resolve().parent / "transfer.json").read_text())
+    show("transfer_shift_C", (fit_intercept + 27.0 * fit_slope - committed["vtemp27_V"]) / committed["slope_V_per_C"])
+
+
+def ripple():
+    data = waves("ripple.txt", ["vtemp", "gate"])
+    time = data["time"]
+    stop = FIRST_EDGE + PERIOD * math.floor((time[-1] - FIRST_EDGE) / PERIOD + 1e-9)
+    show("ripple_mVpp", ripple_pp(time, data["vtemp"], PERIOD, stop=stop) * 1e3)
+    show("gate_uVpp", ripple_pp(time, data["gate"], PERIOD, stop=stop) * 1e6)
+
+
+def active():
+    data = waves("active.txt", ["ivdd"])
+    show("i_vdd_uA", -settled_value(data["time"], data["ivdd"], PERIOD) * 1e6)
+
+
+def powerdown():
+    data = waves("pd.txt", ["ivdd", "idvdd", "vbg", "vtemp", "ready"])
+    time = data["time"]
+    stop = FIRST_EDGE + PERIOD * math.floor((time[-1] - FIRST_EDGE) / PERIOD + 1e-9)
+    current = -(settled_value(time, data["ivdd"], PERIOD, periods=4, stop=stop)
+                + settled_value(time, data["idvdd"], PERIOD, periods=4, stop=stop))
+    show("i_pd_nA", current * 1e9)
+    window = time > stop - 4 * PERIOD
+    show("outputs_max_mV", max(np.max(np.abs(data[name][window])) for name in ("vbg", "vtemp", "ready")) * 1e3)
+
+
+def offset(chopped_from, dc_window):
+    data = waves("offset.txt", ["error"])
+    time = data["time"]
+    _, means = period_averages(time, data["error"], PERIOD, start=chopped_from)
+    show("offset_mV", float(np.mean(means[-4:])) * 1e3)
+
+    # the held phase is static, so its samples are averaged as they are
+    inside = (time >= dc_window[0]) & (time <= dc_window[1])
+    if not inside.any():
+        raise MeasureError("no sample in the unchopped window")
+    show("offset_dc_mV", float(np.mean(data["error"][inside])) * 1e3)
+
+
+def loopstep(step_at):
+    data = waves("loopstep.txt", ["vbg"])
+    time = data["time"]
+    start = first_period_after(step_at) - 4 * PERIOD
+    centres, means = period_averages(time, data["vbg"], PERIOD, start=start)
+    before = float(np.mean(means[:4]))
+    after = means[4:] - before
+    final = float(np.mean(after[-4:]))
+    if abs(final) < 1e-4:
+        raise MeasureError(f"the step moved VBG by only {final * 1e3:.3g} mV")
+    peak = float(np.max(after / final))
+    show("step_mV", final * 1e3)
+    show("overshoot_pct", max(peak - 1.0, 0.0) * 100)
+
+
+def startup(cases, started_by):
+    started = 0
+    for case, deadline in zip(cases, started_by):
+        data = waves(f"startup_{case}.txt", ["vbg", "ready", "vtemp"])
+        time = data["time"]
+        near = time >= deadline - 4 * PERIOD
+        vbg_ok = bool(np.all(np.abs(data["vbg"][near] - 1.07) < 0.05))
+        up = rising_edge(time, data["vbg"], 1.02, 0.0)
+        ready = rising_edge(time, data["ready"], setting("dvdd") / 2, 0.0)
+        early = ready < up + 100e-6
+        print(f"case_{case} = {int(vbg_ok and not early)}")
+        started += vbg_ok and not early
+    show("cases_started", started)
+
+
+if __name__ == "__main__":
+    try:
+        command, *arguments = sys.argv[1:]
+        figures = {"whole": whole, "tempco": tempco, "ripple": ripple, "active": active, "pd": powerdown}
+        if command in figures:
+            figures[command]()
+        elif command == "offset":
+            offset(float(arguments[0]), (float(arguments[1]), float(arguments[2])))
+        elif command == "loopstep":
+            loopstep(float(arguments[0]))
+        elif command == "startup":
+            startup(arguments[0].split(","), [float(word) for word in arguments[1].split(",")])
+        else:
+            raise MeasureError(f"no figures for {command!r}")
+    except (MeasureError, ValueError, IndexError, OSError, KeyError) as error:
+        print(f"figures: {error}", file=sys.stderr)
+        sys.exit(1)

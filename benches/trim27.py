@@ -1,0 +1,105 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import MeasureError, read_waves, settled_value, worst
+
+PERIOD = 8e-6
+SETTLE = 137e-6
+HOLD = 32e-6
+TEMPERATURES = (-40.0, 27.0, 85.0)
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def transfer():
+    data = json.loads((ROOT / "benches" / "transfer.json").read_text())
+    return float(data["slope_V_per_C"]), float(data["vtemp27_V"])
+
+
+def trim_sources(schedule, dvdd):
+    lines = []
+    for bit in range(5):
+        points = []
+        for index, (start, code) in enumerate(schedule):
+            level = dvdd * ((code >> bit) & 1)
+            if index:
+                points.append(f"{start:.9g} {points[-1].split()[1]}")
+                points.append(f"{start + 2.5e-9:.9g} {level:.6g}")
+            else:
+                points.append(f"0 {level:.6g}")
+        lines.append(f"VT{bit} T{bit}S 0 pwl({' '.join(points)})")
+        lines.append(f"RT{bit} T{bit}S T{bit} 10k")
+    return lines
+
+
+def simulate(name, temperature, schedule, stop):
+    folder = Path(environment("DIR"))
+    dvdd = float(environment("DVDD"))
+    deck = [f"trim search {name}",
+            f".include {environment('HEADER')}",
+            f".include {environment('NETLIST')}",
+            f".include {ROOT}/analog/thermo_top.spice",
+            f".include {ROOT}/benches/awake_fixture.inc",
+            ".param tpreset=25u",
+            *trim_sources(schedule, dvdd),
+            ".control",
+            f"set temp = {temperature:g}",
+            "save v(vtemp)",
+            f"tran 0.2u {stop:.9g}",
+            f"wrdata {name}.txt v(vtemp)",
+            ".endc",
+            ".end"]
+    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "too small" in done.stdout or "rror" in done.stdout:
+        raise MeasureError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    return read_waves(folder / f"{name}.txt", ["vtemp"])
+
+
+def window(data, stop):
+    return settled_value(data["time"], data["vtemp"], PERIOD, periods=3, stop=stop)
+
+
+def main():
+    slope, vtemp27 = transfer()
+    schedule = [(0.0, 16), (SETTLE, 0), (SETTLE + HOLD, 31)]
+    search = simulate("search", 27.0, schedule, SETTLE + 2 * HOLD)
+    middle = window(search, SETTLE)
+    bottom = window(search, SETTLE + HOLD)
+    top = window(search, SETTLE + 2 * HOLD)
+    step = (top - bottom) / 31
+    if step <= 0:
+        raise MeasureError(f"the trim does not raise VTEMP: code 0 gives {bottom:.6g} V and code 31 {top:.6g} V")
+    code = min(31, max(0, round(16 + (vtemp27 - middle) / step)))
+
+    errors = {}
+    for temperature in TEMPERATURES:
+        data = simulate(f"trimmed_{temperature:g}", temperature, [(0.0, code)], SETTLE)
+        expected = vtemp27 + slope * (temperature - 27.0)
+        errors[temperature] = (window(data, SETTLE) - expected) / slope
+
+    print(f"trim_code = {code}")
+    print(f"step_mV = {step * 1e3:.6g}")
+    for temperature, error in errors.items():
+        print(f"error_at_{int(temperature) + 40} = {error:.6g}")
+    print(f"temp_error_C = {worst(list(errors.values())):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"trim27: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,13 @@
+whole macro woken from power-down at code 16
+.include ../analog/thermo_top.spice
+.include ../analog/seq.spice
+.include fixture.inc
+.include trim_static.inc
+.param vdd=3.3 dvdd=1.2 code=16 twake=5u
+
+.control
+save v(vtemp) v(ready) v(vbg)
+tran 0.2u 1090u
+wrdata whole.txt v(vtemp) v(ready) v(vbg)
+.endc
+.end

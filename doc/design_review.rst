@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second set of cases was raised against it later. The
+table keeps each finding, its severity, what the design does about it and the test or run that covers
+it. Where the run does not exist yet, or does not complete, the row says so, and the item is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - VBE and its slope taken from hand numbers give the wrong sensitivity and trim step.
+     - binding rows
+     - VBE measured in a typical tempco run (0.708 V at 5 uA, -1.26 mV/K); R2/R1 of 12 to 7 units, G = 11,
+       VREF at 0.695 of VBG and a 0.92 mV tap set from that run.
+     - ``tempco`` at every corner; ``trim_units``; the model's trim rows are not built.
+   * - R2
+     - A slow filter pole in a discrete-time loop rings or diverges.
+     - function
+     - The amplifier sets the crossover; the filter is a sample-and-hold (z near 0.5); the loop is preset
+       through the start-up bypass.
+     - ``loopstep`` at every corner.
+   * - R3
+     - An output chopper outside the first stage leaves the mirror load's offset unchopped.
+     - binding rows
+     - The output chopper commutates the mirror load (each NMOS is the diode in one phase); the Miller stage
+       follows demodulation.
+     - ``offset`` at slow over 30 seeds, with the unchopped figure beside it.
+   * - R4
+     - The trim string loads VBG and drifts it against R2.
+     - binding row
+     - The string draws 1 uA of the 20 uA branch; R2 was sized with the string in place.
+     - ``tempco`` with string and tree in place.
+   * - R5
+     - Large feedback resistors add a pole inside the VTEMP loop.
+     - stability
+     - Q4 has its own 30 uA branch, Rin is 200 kohm and Rf 2.2 Mohm of rhigh, with a lead capacitor.
+     - ``vtemp_ac`` at every corner (89.5 degrees at typical).
+   * - R6
+     - With PD low, a VDD ramp leaves the sequencer unreset and READY early.
+     - function
+     - The sequencer is reset while VDD_OK is low; the start-up detector acts whenever the macro is awake.
+     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` does not complete in ngspice.
+   * - R7
+     - The level shifter does not flip at ss, -40 C, 1.08 V in, 3.6 V out.
+     - function
+     - Current-limited pull-ups about an eighth of the pull-down.
+     - Project rows ``lvlshift_cold_high_supply`` and ``lvlshift_hot_low_supply`` with their duty rows.
+   * - R8
+     - Sequencer leakage with decaps breaks the power-down row.
+     - binding row
+     - Fill cells only, one clock gate at the pin. The flops still leaked 360 nA at fast in simulation, so the
+       sequencer's supply is switched off under PD by ``logic_switch``.
+     - ``pd`` at fast.
+   * - R9
+     - Switch injection at GATE ripples VTEMP.
+     - binding row
+     - Sampling at one fixed phase, half-size dummies, 9.6 pF hold and 9.6 pF memory capacitors.
+     - ``ripple`` at every corner over 30 seeds, with GATE printed beside it.
+   * - R10
+     - About 170 settled transients exceed the CI target.
+     - CI time
+     - Settled runs start from the wake preset and last 200 us.
+     - CI wall time in ``doc/run_times.md``.
+   * - S1
+     - DVDD rising after VDD with PD low gives no reset to the sequencer.
+     - function
+     - ``downshift`` holds VDD_OK low until DVDD is above about 0.9 V and for 5 us more.
+     - ``downshift`` row ``downshift_cases``; ``startup`` case 3 does not complete in ngspice.
+   * - S2
+     - The chopped offset follows the CLK duty cycle, which nothing bounds.
+     - binding row
+     - Not fixed. The residual is Vos x (2D - 1); the offset row is run at 50 % duty only.
+     - Listed in ``signoff/pending``.
+   * - S3
+     - Temperature error and ripple are judged on schematics.
+     - binding rows
+     - No layout exists yet; both rows stay listed until the extracted core runs in the whole circuit.
+     - Listed in ``signoff/pending``.
+   * - S4
+     - Tap mismatch leaves under 1 % of margin on the trim step.
+     - binding row
+     - Units of 6 um by 20.87 um of rppd, about 0.2 % sigma; nominal step 0.787 C.
+     - Project rows ``trim_unit_step`` and ``trim_unit_span`` over 30 seeds at typical.

@@ -1,0 +1,61 @@
+module seq #(
+    parameter int N_SU = 16,
+    parameter int N_READY = 100
+) (
+    input  logic CLK,
+    input  logic PD,
+    input  logic VDD_OK,
+    output logic CLK_G,
+    output logic SU_EN,
+    output logic READY
+);
+
+    localparam int WIDTH = $clog2(N_READY);
+
+    if (N_READY <= N_SU + 1) begin : count_too_short
+        $error("N_READY must exceed N_SU + 1");
+    end
+
+    logic clock_enable;
+    logic reset_n;
+    logic sync_first;
+    logic sync_second;
+    logic [WIDTH-1:0] count;
+
+    // pin clock gate
+    // The gate is the only cell on CLK, so no flop sees an edge while PD is high.
+    assign clock_enable = !PD;
+
+    (* keep *)
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(CLK_G),
+        .CLK (CLK),
+        .GATE(clock_enable)
+    );
+
+    // reset synchroniser
+    assign reset_n = !PD && VDD_OK;
+
+    always_ff @(posedge CLK_G or negedge reset_n)
+        if (!reset_n) begin
+            sync_first  <= 1'b0;
+            sync_second <= 1'b0;
+        end else begin
+            sync_first  <= 1'b1;
+            sync_second <= sync_first;
+        end
+
+    // period count and registered outputs
+    // The count stops once READY is set, so SU_EN and READY hold until the next reset.
+    always_ff @(posedge CLK_G or negedge sync_second)
+        if (!sync_second) begin
+            count <= '0;
+            SU_EN <= 1'b0;
+            READY <= 1'b0;
+        end else if (!READY) begin
+            count <= count + 1'b1;
+            SU_EN <= count < WIDTH'(N_SU);
+            READY <= count == WIDTH'(N_READY - 1);
+        end
+
+endmodule

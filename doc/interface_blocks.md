@@ -1,0 +1,95 @@
+# Interface blocks
+
+Three small blocks on sg13_hv MOS carry signals between the DVDD logic and the VDD analog domain.
+All figures below are from schematic simulations (ngspice 45, the kit's corner models, no wire
+loads), one run per corner of the bench named beside them.
+
+## lvlshift
+
+Shifts a DVDD-level input to VDD. The input's complement comes from an hv inverter on DVDD, which
+at 1.08 V and -40 C is still fast enough for a 125 kHz clock, so no low-voltage device is used. Two
+2 um hv NMOS pull the nodes of a cross-coupled PMOS pair whose 0.3/5 um devices limit the pull-up
+to about an eighth of the NMOS current at ss, -40 C, 1.08 V in and 3.6 V out, so the latch flips
+at every allowed crossing. Once flipped it draws only leakage. Output inverters drive about 50 fF.
+The load on IN, from the charge drawn through the 1 kohm source, is 10 to 11.6 fF.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| DVDD | supply | 1.08-1.32 V | input inverter |
+| VDD | supply | 2.7-3.6 V | latch and outputs |
+| VSS | supply | 0 V | |
+| IN | in | DVDD | logic input |
+| OUT | out | VDD | equal to IN |
+| OUTB | out | VDD | complement of IN |
+
+`benches/lvlshift.sp`, schematic:
+
+| corner | VDD | DVDD | flips | delay_ns | duty_error_ns | i_static_na |
+|---|---|---|---|---|---|---|
+| typ (tt, 27 C) | 3.3 | 1.2 | 1 | 6.84 | 5.70 | 0.00096 |
+| slow (ss, -40 C) | 2.7 | 1.08 | 1 | 8.19 | 6.76 | 0.000012 |
+| fast (ff, 85 C) | 3.6 | 1.32 | 1 | 6.42 | 5.50 | 0.143 |
+| ss, -40 C | 3.6 | 1.08 | 1 | 6.39 | 4.91 | 0.000019 |
+| ff, 85 C | 2.7 | 1.32 | 1 | 8.77 | 7.87 | 0.091 |
+
+## downshift
+
+Gives OK, a DVDD-level flag, high only when VDD is present, DVDD has been up for a while and PD is
+low. A PMOS with its gate on DVDD and its source on VDD, against a 0.3/20 um NMOS sink, trips when
+VDD is about 1 V above DVDD. A 0.6/2 um NMOS pair with its gates on DVDD, against a 0.3/30 um PMOS
+pull-up from VDD, trips near 0.9 V of DVDD and then releases a timer, a 0.3/60 um PMOS charging a
+24 x 24 um MIM capacitor into an inverter that trips high. A NAND on DVDD combines the three; its
+pull-downs are long so that inputs floating below 1 V while VDD is absent keep OK low. With PD
+high every branch is cut off and the timer is emptied, so releasing PD runs the timer again.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| VDD | supply | 2.7-3.6 V | detectors and timer |
+| DVDD | supply | 1.08-1.32 V | sensed, and the output gate |
+| VSS | supply | 0 V | |
+| PD | in | DVDD | high = power down, OK low |
+| OK | out | DVDD | VDD present and DVDD settled |
+
+`benches/downshift.sp` runs five cases in one transient: VDD ramps of 10 us and 1 ms with DVDD up,
+DVDD ramps of 10 us and 1 ms with VDD up, and a PD pulse. A VDD case passes when OK stayed low
+before the ramp and rose only with VDD at 2.0 V or more. A DVDD case passes when OK rose at least
+2 us after the DVDD detector (net dvdd_low) tripped and with DVDD at 0.85 V or more 2 us before.
+The PD case passes when OK stayed low under PD and rose within 10 us of its release. Schematic:
+
+| corner | cases_ok | i_pd_na | t_ok_us | VDD at OK, 1 ms ramp | DVDD 2 us before OK, 1 ms ramp | current, PD low |
+|---|---|---|---|---|---|---|
+| typ (tt, 27 C, 3.3 / 1.2 V) | 5 | 0.00077 | 4.61 | 2.26 V | 0.93 V | 1.23 uA |
+| slow (ss, -40 C, 2.7 / 1.08 V) | 5 | 0.00015 | 5.08 | 2.06 V | 0.93 V | 0.81 uA |
+| fast (ff, 85 C, 3.6 / 1.32 V) | 5 | 0.087 | 4.54 | 2.47 V | 0.90 V | 1.48 uA |
+
+In the 10 us DVDD ramp OK rose 4.8 us (typ), 5.2 us (slow) and 4.9 us (fast) after the DVDD
+detector tripped.
+
+## clkgen
+
+Makes two non-overlapping phases and their complements from the shifted 125 kHz clock. Each phase
+comes from a three-input NOR of the clock, the other phase's delayed output and PD_H. The delay is
+four inverters of 0.5/5 um devices fed from the phase's own output pin, so the gap includes the
+output drivers and does not depend on a resistor corner. PHx and PHxB are driven by equal 2/4 um
+inverters, one fed through an inverter and one through an always-on pass gate of the same size, so
+they switch together. The first gate also takes PD_H, so a clock still running under power-down
+draws nothing from VDD.
+
+| port | dir | domain | function |
+|---|---|---|---|
+| VDD | supply | 2.7-3.6 V | |
+| VSS | supply | 0 V | |
+| CLK | in | VDD | 125 kHz clock |
+| PH1, PH1B | out | VDD | high while CLK is high, and its complement |
+| PH2, PH2B | out | VDD | high while CLK is low, and its complement |
+| PD_H | in | VDD | high = PH1 = PH2 low, PH1B = PH2B high |
+
+`benches/clkgen.sp`, 150 fF on each output, schematic. The gap is taken at 10 % of VDD on the
+falling and the rising phase, the skew at half VDD, and the power-down current over a whole
+period with CLK still running:
+
+| corner | nonoverlap_ns | edge_ns | skew_ns | i_pd_na |
+|---|---|---|---|---|
+| typ (tt, 27 C, 3.3 V) | 16.96 | 0.77 | 0.11 | 0.63 |
+| slow (ss, -40 C, 2.7 V) | 18.53 | 0.98 | 0.15 | 0.11 |
+| fast (ff, 85 C, 3.6 V) | 17.62 | 0.68 | 0.09 | 0.77 |

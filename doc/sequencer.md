@@ -1,0 +1,118 @@
+# Wake-up sequencer
+
+The sequencer `seq` is synthesisable SystemVerilog (`rtl/seq.sv`) on DVDD in sg13g2_stdcell. It gates
+the chopper clock at the pin, holds itself in reset while the macro is powered down or VDD is absent,
+enables the start-up branch for a fixed window and raises READY after a fixed count. The kit-cell
+netlist `analog/seq.spice` is generated from the RTL by `make seq` and is included by the transistor
+benches. It is never edited by hand.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| CLK | input | 125 kHz chopper clock from the chip |
+| PD | input | power-down, active high |
+| VDD_OK | input | VDD present, read on DVDD; low while VDD is absent or DVDD has just come up |
+| CLK_G | output | gated clock; clocks every flop and leaves the block as the chopper clock |
+| SU_EN | output | start-up enable, registered |
+| READY | output | sequence complete, registered |
+
+The SPICE subcircuit is `.subckt seq CLK PD VDD_OK CLK_G SU_EN READY DVDD VSS`.
+
+## Parameters
+
+| parameter | default | description |
+|---|---|---|
+| N_SU | 8 | periods of CLK_G for which SU_EN is high |
+| N_READY | 100 | periods of CLK_G from reset release until READY rises; must exceed N_SU + 1 |
+
+The count register is `$clog2(N_READY)` bits wide (7 bits at the default).
+
+## Operation
+
+One latch-based clock gate (sg13g2_lgcp_1) sits on CLK and is enabled by the inverse of PD. While PD
+is high, CLK_G is held low and no flop sees a clock edge. Because the gate latches its enable while
+CLK is low, CLK_G never carries a shortened pulse when PD changes.
+
+The block is reset asynchronously whenever PD is high or VDD_OK is low. The reset is released
+through a two-flop synchroniser clocked by CLK_G, which in turn resets the count and both outputs.
+SU_EN and READY are low during reset.
+
+Counting the rising edges of CLK_G from the moment the reset is removed, the first edge sets the
+first synchroniser flop and the second edge releases the count. The outputs then follow this
+sequence:
+
+| rising edge of CLK_G | event |
+|---|---|
+| 3 | SU_EN rises |
+| N_SU + 3 | SU_EN falls, after exactly N_SU periods |
+| N_READY + 2 | READY rises and holds until the next reset |
+
+With the defaults, READY rises 101 to 102 periods of CLK after PD falls (0.81 ms at 125 kHz),
+depending on where in the period PD falls. The count stops once READY is set, so the flops are idle
+while the macro is awake and settled. A PD pulse or a drop of VDD_OK at any time restarts the
+sequence from the first edge.
+
+## Synthesis
+
+`rtl/synth.tcl` reads the RTL with read_slang, maps it onto `sg13g2_stdcell_typ_1p20V_25C.lib` with
+Yosys and ties constants with sg13g2_tiehi. The clock gate is instantiated by its cell name and kept.
+`rtl/netlist.py` writes the SPICE subcircuit from Yosys's JSON netlist, with each instance's pins in
+the order of the kit's SPICE cell and VDD and VSS tied to DVDD and VSS. It stops on any constant left
+on a pin, any unconnected or undriven input and any cell missing from the kit.
+
+| figure | value |
+|---|---|
+| cells | 37 |
+| flops (sg13g2_dfrbpq_1) | 11 |
+| clock gates (sg13g2_lgcp_1) | 1 |
+| tie cells (sg13g2_tiehi) | 1 |
+| area | 812.9 um2 |
+
+## Tests
+
+`tests/test_seq.py` runs each testbench in `tests/cases` with Icarus on the RTL and on the
+synthesised Verilog netlist, both with the kit's Verilog cell models. A shared harness
+(`seq_harness.sv`) compares the outputs with a reference model twice in every period, counts any
+unknown output, any second change of an output within half a period, any rising edge of CLK_G while
+PD is high, and prints `failures` and `unknown_outputs`.
+
+| testbench | sequence |
+|---|---|
+| seq_reset | all registers and the gate latch unknown, then PD, then VDD_OK alone as reset |
+| seq_wake | PD falls, full sequence, power-down and a second wake |
+| seq_pd_pulse | PD pulses inside the SU_EN window, before READY, and a short pulse after READY |
+| seq_vdd_ramp | PD never asserted, VDD_OK low at the start and rising after 40 periods |
+| seq_vdd_drop | VDD_OK drops after READY and inside the SU_EN window |
+
+The RTL is also run at N_READY = 12 and 64. Further tests check that CLK reaches only the clock gate,
+that every flop is clocked by CLK_G, that the committed `analog/seq.spice` matches a fresh synthesis,
+and that every instance has the pin count of its kit cell.
+
+## Transistor-level results
+
+`benches/seq_leak.sp` holds PD high at the fast corner (ff, 85 C, DVDD 1.32 V), runs CLK at 125 kHz
+with 2.5 ns edges through 1 kohm, and averages the DVDD current over four whole periods of a
+transient.
+
+| corner | PD | DVDD current |
+|---|---|---|
+| ff, 85 C, 1.32 V, clock running | high | 359.5 nA |
+| ff, 85 C, 1.32 V, static | high | 352 nA |
+| tt, 85 C, 1.32 V, static | high | 59 nA |
+| ff, 27 C, 1.32 V, static | high | 55 nA |
+| tt, 27 C, 1.2 V, static | high | 6.8 nA |
+| tt, 27 C, 1.2 V, counting | low | 49 nA |
+
+At the fast corner each sg13g2_dfrbpq_1 held in reset leaks about 20 nA and the clock gate 17 nA,
+so the 11 flops account for 220 nA and the 25 combinational and tie cells for 115 nA. The clock
+itself adds about 7 nA through the input stage of the clock gate. The power-down current of the logic
+is therefore about seven times its 50 nA share of the macro's budget, and it alone exceeds the
+200 nA limit of the whole macro. Fewer flops cannot close this gap, because one flop and the clock gate
+already take 37 nA.
+
+At typical (tt, 27 C, DVDD 1.2 V) the netlist was woken with PD falling 0.25 period before a rising
+edge of CLK. SU_EN rose 2.25 periods after PD and stayed high for 8.00 periods, and READY rose
+101.25 periods (810 us) after PD, as in the table of edges above. This run used `chgtol=1e-16` and `trtol=1`,
+because with the default charge tolerance the time step collapsed at a clock edge within the first
+few periods once the flops switched.
