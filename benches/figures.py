@@ -83,6 +83,7 @@ def tempco(temperatures=(-40.0, 0.0, 27.0, 55.0, 85.0)):
     show("bow_C", worst(residuals) / fit_slope)
     for temperature, value in zip(temperatures, values):
         print(f"vtemp_at_{int(temperature) + 40} = {value:.6g}")
+    # the committed transfer comes last, so that make transfer can read the fit before the file exists
     committed = json.loads((Path(__file__).resolve().parent / "transfer.json").read_text())
     show("transfer_shift_C", (fit_intercept + 27.0 * fit_slope - committed["vtemp27_V"]) / committed["slope_V_per_C"])
 

@@ -6,7 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from attempt import FATAL, STALL, STEP_LIMITS
 from meas import MeasureError, read_waves, settled_value, worst
 
 PERIOD = 8e-6
@@ -44,6 +46,15 @@ def trim_sources(schedule, dvdd):
 
 
 def simulate(name, temperature, schedule, stop):
+    # A run that stalls is repeated with a tighter step limit, as in attempt.py.
+    for attempt, limit in enumerate(STEP_LIMITS, start=1):
+        data = run_once(f"{name}_{attempt}", temperature, schedule, stop, limit)
+        if data is not None:
+            return data
+    raise MeasureError(f"{name} stalled in all {len(STEP_LIMITS)} attempts")
+
+
+def run_once(name, temperature, schedule, stop, limit):
     folder = Path(environment("DIR"))
     dvdd = float(environment("DVDD"))
     deck = [f"trim search {name}",
@@ -51,19 +62,21 @@ def simulate(name, temperature, schedule, stop):
             f".include {environment('NETLIST')}",
             f".include {ROOT}/analog/thermo_top.spice",
             f".include {ROOT}/benches/awake_fixture.inc",
-            ".param tpreset=25u",
+            f".param vdd={environment('VDD')} dvdd={dvdd} tpreset=25u",
             *trim_sources(schedule, dvdd),
             ".control",
             f"set temp = {temperature:g}",
             "save v(vtemp)",
-            f"tran 0.2u {stop:.9g}",
+            f"tran 0.2u {stop:.9g}" + (f" 0 {limit}" if limit else ""),
             f"wrdata {name}.txt v(vtemp)",
             ".endc",
             ".end"]
     (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "too small" in done.stdout or "rror" in done.stdout:
+    if STALL in done.stdout:
+        return None
+    if done.returncode != 0 or FATAL.search(done.stdout):
         raise MeasureError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return read_waves(folder / f"{name}.txt", ["vtemp"])
 

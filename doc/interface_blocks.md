@@ -68,12 +68,10 @@ detector tripped.
 ## clkgen
 
 Makes two non-overlapping phases and their complements from the shifted 125 kHz clock. Each phase
-comes from a three-input NOR of the clock, the other phase's delayed output and PD_H. The delay is
-four inverters of 0.5/5 um devices fed from the phase's own output pin, so the gap includes the
-output drivers and does not depend on a resistor corner. PHx and PHxB are driven by equal 2/4 um
-inverters, one fed through an inverter and one through an always-on pass gate of the same size, so
-they switch together. The first gate also takes PD_H, so a clock still running under power-down
-draws nothing from VDD.
+comes from a three-input NOR of the clock, the other phase's delayed copy and PD_H. The delay is two
+minimum inverters, each loaded with a 0.86 pF MIM capacitor, so the gap moves only with the MOS current.
+PHxB is taken one inverter ahead of PHx. An earlier version with 0.5/5 um delay chains met the same
+rows but stalled long ngspice runs of the whole analog top (see `failure_ngspice_stall.md`).
 
 | port | dir | domain | function |
 |---|---|---|---|
@@ -84,12 +82,9 @@ draws nothing from VDD.
 | PH2, PH2B | out | VDD | high while CLK is low, and its complement |
 | PD_H | in | VDD | high = PH1 = PH2 low, PH1B = PH2B high |
 
-`benches/clkgen.sp`, 150 fF on each output, schematic. The gap is taken at 10 % of VDD on the
-falling and the rising phase, the skew at half VDD, and the power-down current over a whole
-period with CLK still running:
-
-| corner | nonoverlap_ns | edge_ns | skew_ns | i_pd_na |
-|---|---|---|---|---|
-| typ (tt, 27 C, 3.3 V) | 16.96 | 0.77 | 0.11 | 0.63 |
-| slow (ss, -40 C, 2.7 V) | 18.53 | 0.98 | 0.15 | 0.11 |
-| fast (ff, 85 C, 3.6 V) | 17.62 | 0.68 | 0.09 | 0.77 |
+`benches/clkgen.sp`, 150 fF on each output, schematic. The gap is taken at 10 % of VDD and the skew at
+half VDD. From `signoff sim signoff/thermo.toml clkgen --corner typ`: non-overlap 16.9 ns, slowest edge
+1.48 ns, skew 0.98 ns. A hand run of the same circuit gave gaps of 13.4 ns at ff, 3.6 V, 85 C and
+24.2 ns at ss, 2.7 V, -40 C. The power-down current with CLK still running is 11 nA at typ, because the
+input inverter still toggles. In the macro CLK_G is gated at the pin and clamped low under PD, so the
+clock does not run there.

@@ -23,7 +23,7 @@ The SPICE subcircuit is `.subckt seq CLK PD VDD_OK CLK_G SU_EN READY DVDD VSS`.
 
 | parameter | default | description |
 |---|---|---|
-| N_SU | 8 | periods of CLK_G for which SU_EN is high |
+| N_SU | 16 | periods of CLK_G for which SU_EN is high |
 | N_READY | 100 | periods of CLK_G from reset release until READY rises; must exceed N_SU + 1 |
 
 The count register is `$clog2(N_READY)` bits wide (7 bits at the default).
@@ -85,34 +85,23 @@ PD is high, and prints `failures` and `unknown_outputs`.
 | seq_vdd_ramp | PD never asserted, VDD_OK low at the start and rising after 40 periods |
 | seq_vdd_drop | VDD_OK drops after READY and inside the SU_EN window |
 
-The RTL is also run at N_READY = 12 and 64. Further tests check that CLK reaches only the clock gate,
+The RTL is also run at N_READY = 20 and 64. Further tests check that CLK reaches only the clock gate,
 that every flop is clocked by CLK_G, that the committed `analog/seq.spice` matches a fresh synthesis,
 and that every instance has the pin count of its kit cell.
 
 ## Transistor-level results
 
-`benches/seq_leak.sp` holds PD high at the fast corner (ff, 85 C, DVDD 1.32 V), runs CLK at 125 kHz
-with 2.5 ns edges through 1 kohm, and averages the DVDD current over four whole periods of a
-transient.
+A by-hand deck held PD high at the fast corner (ff, 85 C, DVDD 1.32 V), ran CLK at 125 kHz with 2.5 ns
+edges through 1 kohm, and averaged the DVDD current over four whole periods of a transient.
 
 | corner | PD | DVDD current |
 |---|---|---|
 | ff, 85 C, 1.32 V, clock running | high | 359.5 nA |
 | ff, 85 C, 1.32 V, static | high | 352 nA |
 | tt, 85 C, 1.32 V, static | high | 59 nA |
-| ff, 27 C, 1.32 V, static | high | 55 nA |
 | tt, 27 C, 1.2 V, static | high | 6.8 nA |
 | tt, 27 C, 1.2 V, counting | low | 49 nA |
 
-At the fast corner each sg13g2_dfrbpq_1 held in reset leaks about 20 nA and the clock gate 17 nA,
-so the 11 flops account for 220 nA and the 25 combinational and tie cells for 115 nA. The clock
-itself adds about 7 nA through the input stage of the clock gate. The power-down current of the logic
-is therefore about seven times its 50 nA share of the macro's budget, and it alone exceeds the
-200 nA limit of the whole macro. Fewer flops cannot close this gap, because one flop and the clock gate
-already take 37 nA.
-
-At typical (tt, 27 C, DVDD 1.2 V) the netlist was woken with PD falling 0.25 period before a rising
-edge of CLK. SU_EN rose 2.25 periods after PD and stayed high for 8.00 periods, and READY rose
-101.25 periods (810 us) after PD, as in the table of edges above. This run used `chgtol=1e-16` and `trtol=1`,
-because with the default charge tolerance the time step collapsed at a clock edge within the first
-few periods once the flops switched.
+Each sg13g2_dfrbpq_1 held in reset leaks about 20 nA at the fast corner. The macro therefore switches the
+sequencer's supply off under PD (`logic_switch`, see `failure_logic_leakage.md`), and the `pd` bench
+measures the whole macro with that switch in place.
