@@ -1,7 +1,7 @@
 SEQ_BUILD ?= build/seq
 CONFIG ?= signoff/thermo.toml
 
-.PHONY: all seq whole test signoff transfer clean
+.PHONY: all deps seq whole test transfer clean
 
 all: seq
 
@@ -12,15 +12,20 @@ analog/seq.spice: rtl/seq.sv rtl/synth.tcl rtl/netlist.py
 	TMPDIR=/tmp SEQ_BUILD=$(SEQ_BUILD) yosys -q -l $(SEQ_BUILD)/synth.log -c rtl/synth.tcl
 	python3 rtl/netlist.py $(SEQ_BUILD)/seq.json $@
 
-whole: seq
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+
+whole: deps seq
 	signoff sim $(CONFIG) whole --corner typ
 
-test: seq
+test: deps seq
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
-transfer: seq
-	signoff sim $(CONFIG) tempco --corner typ | python3 benches/transfer.py > benches/transfer.json
+transfer: deps seq
+	mkdir -p build
+	signoff sim $(CONFIG) tempco --corner typ | python3 benches/transfer.py > build/transfer.json
+	mv build/transfer.json benches/transfer.json
 
 clean:
 	rm -rf build

@@ -32,7 +32,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - binding rows
      - The output chopper commutates the mirror load (each NMOS is the diode in one phase); the Miller stage
        follows demodulation.
-     - ``offset`` at slow over 30 seeds, with the unchopped figure beside it.
+     - ``offset`` at slow over 30 seeds, with the unchopped figure beside it: -0.356 mV, missed and listed
+       (``doc/loop_offset_attempts.md``).
    * - R4
      - The trim string loads VBG and drifts it against R2.
      - binding row
@@ -89,3 +90,13 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - binding row
      - Units of 6 um by 20.87 um of rppd, about 0.2 % sigma; nominal step 0.787 C.
      - Project rows ``trim_unit_step`` and ``trim_unit_span`` over 30 seeds at typical.
+
+Changes since the review
+------------------------
+
+Three changes to the plan were made during the first build and have not had a review of their own:
+
+- ``logic_switch`` removes DVDD from the sequencer under PD, because its flops leaked 360 nA at fast.
+- The start-up detector runs whenever PD is low, not only inside the SU_EN window.
+- Settled benches start from the wake preset (loop closed through the start-up bypass, chopper held in PH1)
+  instead of waking from PD, and a stalled ngspice run is repeated with a tighter step limit.

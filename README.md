@@ -47,11 +47,38 @@ sg13g2_stdcell gates the chopper clock, opens the start-up window and raises REA
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), from the bench and corner named, run with
-`signoff sim signoff/thermo.toml BENCH --corner CORNER`. The full table of every row at every corner is the
-one `signoff run` prints; rows not met stand in `signoff/pending` with their reason.
+All figures are from the schematic, in the full `signoff run signoff/thermo.toml` of commit 7b55245 on this
+machine; where a row holds at every corner, the worst corner is named.
 
-RESULTS_TABLE
+| row | limit | result | worst at | status |
+|---|---|---|---|---|
+| temperature error after trim at 27 C, -40 to 85 C | +-3.0 C | 1.24 C | typ (codes 17, 18, 15 at typ, slow, fast) | met |
+| sensitivity before trim | 13.58 to 14.42 mV/C | 13.98 to 14.05 mV/C | slow, fast | met |
+| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.356 to 0.238 mV | slow | missed, pending |
+| unchopped offset beside it | printed | -20.9 to 20.3 mV | slow | printed |
+| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 0.46 mV pp | typ, seed 20 | met |
+| wake-up and READY after settling | 1.0 ms | not measured | | pending (ngspice stall) |
+| active current | 300 uA | 105 uA | typ | met |
+| power-down current | 200 nA | 11.1 nA | fast | met |
+| outputs in power-down | 1 mV | 0.015 mV | fast | met |
+| bandgap loop step overshoot | 20 % | 2.1 % | fast | met |
+| VTEMP stage phase margin | 45 deg | 88.8 deg | fast | met |
+| start-up cases | 2 cases | not measured | | pending (ngspice stall) |
+| function, woken from PD at code 16 | +-3 C typ, +-12 C corners | not measured | | pending (ngspice stall) |
+| trim step with tap mismatch, 30 seeds | 0.8 C | 0.790 C | typ | met |
+| trim span with tap mismatch, 30 seeds | 24 C | 24.30 C | typ | met |
+| level shifter at ss, -40 C, 1.08 V to 3.6 V | flips, 50 ns duty | flips, 4.9 ns | slow crossing | met |
+| level shifter at ff, 85 C, 1.32 V to 2.7 V | flips, 50 ns duty | flips, 7.9 ns | fast crossing | met |
+| chopper non-overlap | 10 ns | 13.4 ns | fast | met |
+| trim rows of the model, model agreement, logic bench and flow | | not built | | pending |
+
+The typical transfer (`benches/transfer.json`) is 14.019 mV/C through 1.1942 V at 27 C, with a bow of
+0.46 C, from the tempco bench at typical.
+
+No layout exists yet, so nothing here is extracted. Rows not met stand in `signoff/pending` with their reason,
+and `signoff run` prints the full table. The whole-circuit and start-up benches, which wake the macro from PD
+through the transistor-level sequencer, stop in ngspice (see `doc/failure_ngspice_stall.md`); the settled
+benches start from the wake preset instead.
 
 ## Sign-off
 
