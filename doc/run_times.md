@@ -17,4 +17,5 @@ whole run 27.6 minutes of wall time. Every ngspice run uses one thread.
 | pd | 3 | 16 s | 45 s |
 | clkgen, downshift, lvlshift, trim_units, vtemp_ac | 44 | 9 s | 54 s |
 
-The wall time of the ``.ci/run`` that closes this change is recorded below once it has run.
+``.ci/run`` on commit baf0dd3, in a fresh clone with an empty HOME, took 1536 s (25.6 minutes) of wall
+time, of which the spec check took 1528 s. It ended SIGNOFF OPEN with 91 tests passed.
