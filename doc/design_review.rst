@@ -18,7 +18,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R1
      - VBE and its slope taken from hand numbers give the wrong sensitivity and trim step.
      - binding rows
-     - VBE measured in a typical tempco run (0.708 V at 5 uA, -1.26 mV/K); R2/R1 of 12 to 7 units, G = 11,
+     - VBE measured in a by-hand run of the core with ideal bias currents (schematic, typical: 0.708 V at
+       5 uA, -1.26 mV/K); R2/R1 of 12 to 7 units, G = 11,
        VREF at 0.695 of VBG and a 0.92 mV tap set from that run.
      - ``tempco`` at every corner; ``trim_units``; the model's trim rows are not built.
    * - R2
@@ -43,12 +44,12 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Large feedback resistors add a pole inside the VTEMP loop.
      - stability
      - Q4 has its own 30 uA branch, Rin is 200 kohm and Rf 2.2 Mohm of rhigh, with a lead capacitor.
-     - ``vtemp_ac`` at every corner (89.5 degrees at typical).
+     - ``vtemp_ac`` at every corner (schematic, full ``signoff run``: 88.8 degrees worst, at fast).
    * - R6
      - With PD low, a VDD ramp leaves the sequencer unreset and READY early.
      - function
      - The sequencer is reset while VDD_OK is low; the start-up detector acts whenever the macro is awake.
-     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` does not complete in ngspice.
+     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` does not complete in ngspice (listed).
    * - R7
      - The level shifter does not flip at ss, -40 C, 1.08 V in, 3.6 V out.
      - function

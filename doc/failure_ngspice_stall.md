@@ -4,7 +4,7 @@ Long transients of the whole analog top stop with "Timestep too small" at a chop
 often naming Q1's VBIC instance, sometimes a node. The stall is deterministic for a given deck and corner,
 and it moves when anything in the deck changes.
 
-What was found, each from a run recorded in this note's history:
+What was found in by-hand runs of the schematic in a scratch folder (those decks and logs were not kept):
 
 - The kit-cell sequencer alone stalls at a clock edge once its supply has any series resistance; with an
   ideal DVDD source it runs.
@@ -12,8 +12,8 @@ What was found, each from a run recorded in this note's history:
 - With the phases driven from sources through 1 kohm, the loop with the trim string and the VTEMP stage ran
   1 ms at all three corners. Adding the switching level shifter and the first clock generator made it stall
   between 250 and 470 us.
-- The first clock generator (long-channel delay chains) was four times slower to simulate and stalled on its
-  own output node. It was replaced by one with MIM-loaded inverter delays, which meets the same rows.
+- With the first clock generator (long-channel delay chains) and the clock level shifter in place, 480 us of
+  the loop took about four times as long as with source-driven phases, and one stall named its output node. It was replaced by one with MIM-loaded inverter delays, which meets the same rows.
 - Replacing the HBTs with plain diodes did not cure the analog top, so the HBT is where the Newton step
   fails rather than why.
 - ``rshunt=1e12`` (3 pA per node at 3.3 V) cured the stall in the loop with the level shifters, and is in
@@ -24,5 +24,5 @@ What was found, each from a run recorded in this note's history:
 The fix that holds is to keep each run short. Settled benches start from the wake preset, whose operating
 point is the loop closed through the start-up bypass with the chopper held in PH1, and run 200 us, about
 25 chopper periods, which settles VTEMP to well under 0.1 mV. The whole-circuit and start-up benches, which
-must wake from PD through the kit-cell sequencer, still stall within 10 us of the sequencer leaving reset,
-so their rows are listed as not measured. The cause inside ngspice or the kit's OSDI models was not found.
+must wake from PD through the kit-cell sequencer, still stall within 5 us of PD falling, at the first clock
+edge or as VDD_OK rises, so their rows are listed as not measured. The cause inside ngspice or the kit's OSDI models was not found.

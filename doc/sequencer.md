@@ -91,7 +91,7 @@ and that every instance has the pin count of its kit cell.
 
 ## Transistor-level results
 
-A by-hand deck held PD high at the fast corner (ff, 85 C, DVDD 1.32 V), ran CLK at 125 kHz with 2.5 ns
+A by-hand deck of the kit-cell netlist (schematic) held PD high at the fast corner (ff, 85 C, DVDD 1.32 V), ran CLK at 125 kHz with 2.5 ns
 edges through 1 kohm, and averaged the DVDD current over four whole periods of a transient.
 
 | corner | PD | DVDD current |
