@@ -32,33 +32,47 @@ def with_step_limit(lines, limit):
     return [re.sub(r"^(\s*tran\s+\S+\s+\S+)\s*$", rf"\1 0 {limit}", line) for line in lines]
 
 
+class SimulationError(Exception):
+    """ngspice failed, or stalled in every attempt."""
+
+
+def run_until_complete(folder, name, deck_for):
+    """Run the deck that deck_for() gives, as NAME_N.sp in folder, and return the attempt that completed."""
+    # A run that stalls is repeated with a tighter step limit, because ngspice stalls at a few chopper edges
+    # with the kit's models. Every figure still comes from a run that completed.
+    for attempt, limit in enumerate(STEP_LIMITS, start=1):
+        stem = f"{name}_{attempt}"
+        (folder / f"{stem}.sp").write_text("\n".join(with_step_limit(deck_for(), limit)) + "\n")
+        done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / f"{stem}.log").write_text(log)
+        if STALL in log:
+            continue
+        if done.returncode != 0 or FATAL.search(log):
+            raise SimulationError(f"ngspice failed on {stem}; see {folder / (stem + '.log')}")
+        return attempt
+    raise SimulationError(f"{name} stalled in all {len(STEP_LIMITS)} attempts; see {folder}")
+
+
 def main():
     deck, figures = Path(sys.argv[1]), sys.argv[2:]
     folder = Path(setting("DIR"))
     corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')}"
 
-    # A run that stalls is repeated with a tighter step limit, because ngspice stalls at a few chopper edges
-    # with the kit's models. Every figure still comes from a run that completed.
-    for attempt, limit in enumerate(STEP_LIMITS, start=1):
-        lines = [f"* {deck.stem}, attempt {attempt}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}"]
-        lines += [line for line in with_step_limit(body(deck), limit) if line.strip().lower() != ".end"]
-        lines += [corner, ".end"]
-        name = f"attempt{attempt}"
-        (folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
-        if STALL in log:
-            continue
-        if done.returncode != 0 or FATAL.search(log):
-            sys.exit(f"attempt: ngspice failed on {deck.name}; see {folder / (name + '.log')}")
-        print(f"attempts = {attempt}")
-        result = subprocess.run([sys.executable, str(HERE / "figures.py"), *figures], cwd=folder, text=True,
-                                capture_output=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
-        sys.stdout.write(result.stdout)
-        sys.stderr.write(result.stderr)
-        sys.exit(result.returncode)
-    sys.exit(f"attempt: {deck.name} stalled in all {len(STEP_LIMITS)} attempts; see {folder}")
+    def lines():
+        text = [line for line in body(deck) if line.strip().lower() != ".end"]
+        return [f"* {deck.stem}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}", *text, corner, ".end"]
+
+    try:
+        attempt = run_until_complete(folder, "attempt", lines)
+    except SimulationError as error:
+        sys.exit(f"attempt: {error}")
+    print(f"attempts = {attempt}")
+    result = subprocess.run([sys.executable, str(HERE / "figures.py"), *figures], cwd=folder, text=True,
+                            capture_output=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    sys.exit(result.returncode)
 
 
 if __name__ == "__main__":

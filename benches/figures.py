@@ -35,6 +35,10 @@ def first_period_after(time):
     return FIRST_EDGE + PERIOD * math.ceil((time - FIRST_EDGE) / PERIOD - 1e-9)
 
 
+def last_period_end(time):
+    return FIRST_EDGE + PERIOD * math.floor((time - FIRST_EDGE) / PERIOD + 1e-9)
+
+
 def rising_edge(time, value, level, after):
     above = (value > level) & (time > after)
     if not above.any():
@@ -91,7 +95,7 @@ def tempco(temperatures=(-40.0, 0.0, 27.0, 55.0, 85.0)):
 def ripple():
     data = waves("ripple.txt", ["vtemp", "gate"])
     time = data["time"]
-    stop = FIRST_EDGE + PERIOD * math.floor((time[-1] - FIRST_EDGE) / PERIOD + 1e-9)
+    stop = last_period_end(time[-1])
     show("ripple_mVpp", ripple_pp(time, data["vtemp"], PERIOD, stop=stop) * 1e3)
     show("gate_uVpp", ripple_pp(time, data["gate"], PERIOD, stop=stop) * 1e6)
 
@@ -104,7 +108,7 @@ def active():
 def powerdown():
     data = waves("pd.txt", ["ivdd", "idvdd", "vbg", "vtemp", "ready"])
     time = data["time"]
-    stop = FIRST_EDGE + PERIOD * math.floor((time[-1] - FIRST_EDGE) / PERIOD + 1e-9)
+    stop = last_period_end(time[-1])
     current = -(settled_value(time, data["ivdd"], PERIOD, periods=4, stop=stop)
                 + settled_value(time, data["idvdd"], PERIOD, periods=4, stop=stop))
     show("i_pd_nA", current * 1e9)

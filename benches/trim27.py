@@ -1,6 +1,5 @@
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from attempt import FATAL, STALL, STEP_LIMITS
+from attempt import SimulationError, run_until_complete
 from meas import MeasureError, read_waves, settled_value, worst
 
 PERIOD = 8e-6
@@ -46,15 +45,6 @@ def trim_sources(schedule, dvdd):
 
 
 def simulate(name, temperature, schedule, stop):
-    # A run that stalls is repeated with a tighter step limit, as in attempt.py.
-    for attempt, limit in enumerate(STEP_LIMITS, start=1):
-        data = run_once(f"{name}_{attempt}", temperature, schedule, stop, limit)
-        if data is not None:
-            return data
-    raise MeasureError(f"{name} stalled in all {len(STEP_LIMITS)} attempts")
-
-
-def run_once(name, temperature, schedule, stop, limit):
     folder = Path(environment("DIR"))
     dvdd = float(environment("DVDD"))
     deck = [f"trim search {name}",
@@ -67,17 +57,11 @@ def run_once(name, temperature, schedule, stop, limit):
             ".control",
             f"set temp = {temperature:g}",
             "save v(vtemp)",
-            f"tran 0.2u {stop:.9g}" + (f" 0 {limit}" if limit else ""),
+            f"tran 0.2u {stop:.9g}",
             f"wrdata {name}.txt v(vtemp)",
             ".endc",
             ".end"]
-    (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if STALL in done.stdout:
-        return None
-    if done.returncode != 0 or FATAL.search(done.stdout):
-        raise MeasureError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+    run_until_complete(folder, name, lambda: deck)
     return read_waves(folder / f"{name}.txt", ["vtemp"])
 
 
@@ -113,6 +97,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, OSError, KeyError, ValueError) as error:
+    except (MeasureError, SimulationError, OSError, KeyError, ValueError) as error:
         print(f"trim27: {error}", file=sys.stderr)
         sys.exit(1)
