@@ -1,6 +1,4 @@
-* supplies
-VVDD VDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+.include supplies.inc
 
 * awake, starting from the wake preset as in awake_fixture.inc
 VPD PD 0 0

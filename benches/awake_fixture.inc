@@ -1,6 +1,4 @@
-* supplies
-VVDD VDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+.include supplies.inc
 
 * awake from the start, with the loop closed through the start-up bypass and the chopper held in PH1
 * The operating point of that state is the wake preset, so the chopped loop only has to settle its last millivolts.

@@ -8,12 +8,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import MeasureError, period_averages, read_waves, ripple_pp, settled_value, settling_time, slope_fit, worst
+from meas import MeasureError, first_unknown, period_averages, read_logic, read_waves, ripple_pp, settled_value, settling_time, slope_fit, worst
 
 PERIOD = 8e-6
 FIRST_EDGE = 1e-6
 SLOPE = 14.0e-3
 SETTLE_TOLERANCE = 1.4e-3
+LOGIC = ["xdut.xseq.gated_clock_bit", "xdut.xseq.startup_bit", "xdut.xseq.ready_bit"]
 
 
 def nominal(temperature):
@@ -50,13 +51,21 @@ def rising_edge(time, value, level, after):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def logic_known(name, stop):
+    logic = read_logic(Path(os.environ.get("SIGNOFF_DIR", ".")) / name, LOGIC)
+    unknown = first_unknown(logic, LOGIC, 0.0, stop)
+    if unknown is not None:
+        raise MeasureError(f"the sequencer's {unknown[1].split('.')[-1]} is unknown at {unknown[0] * 1e6:.4g} us")
+
+
 def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
 def whole(wake=5e-6):
-    data = waves("whole.txt", ["vtemp", "ready", "vbg"])
+    data = waves("whole.txt", ["vtemp", "ready", "vbg", "o1"])
     time = data["time"]
+    logic_known("whole_logic.txt", time[-1])
     start = first_period_after(wake)
     final = settled_value(time, data["vtemp"], PERIOD)
     settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final) + PERIOD
@@ -70,6 +79,9 @@ def whole(wake=5e-6):
     show("vtemp_V", final)
     show("vbg_V", settled_value(time, data["vbg"], PERIOD))
     show("vtemp_error_C", (final - nominal(setting("temp"))) / SLOPE)
+    awake = time > wake + 10e-6
+    show("vbg_min_V", float(np.min(data["vbg"][awake])))
+    show("o1_min_V", float(np.min(data["o1"][time > wake])))
 
 
 def tempco(temperatures=(-40.0, 0.0, 27.0, 55.0, 85.0)):
@@ -149,6 +161,7 @@ def startup(cases, started_by):
     for case, deadline in zip(cases, started_by):
         data = waves(f"startup_{case}.txt", ["vbg", "ready", "vtemp"])
         time = data["time"]
+        logic_known(f"startup_{case}_logic.txt", time[-1])
         near = time >= deadline - 4 * PERIOD
         vbg_ok = bool(np.all(np.abs(data["vbg"][near] - 1.07) < 0.05))
         up = rising_edge(time, data["vbg"], 1.02, 0.0)

@@ -1,6 +1,4 @@
-* supplies
-VVDD VDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+.include supplies.inc
 
 * chopper clock from the chip
 VCLK CLKS 0 pulse(0 {dvdd} 1u 2.5n 2.5n {4u-2.5n} 8u)

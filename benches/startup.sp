@@ -1,12 +1,16 @@
 start-up of the self-biased core: PD falling, VDD ramping with PD low, DVDD ramping last with PD low
 .include ../analog/thermo_top.spice
-.include ../analog/seq.spice
+.include seq_cosim.inc
 .include trim_static.inc
 .param vdd=3.3 dvdd=1.2 code=16 case=1
 
 * case 1 wakes from PD with both supplies up, case 2 ramps VDD in 10 us and case 3 ramps DVDD in 10 us
-VVDD VDD 0 pwl(0 {case==2 ? 0 : vdd} 5u {case==2 ? 0 : vdd} 15u {vdd})
-VDVDD DVDD 0 pwl(0 {case==3 ? 0 : dvdd} 5u {case==3 ? 0 : dvdd} 15u {dvdd})
+VVDD VDDS 0 pwl(0 {case==2 ? 0 : vdd} 5u {case==2 ? 0 : vdd} 15u {vdd})
+RVDD VDDS VDD 1
+XCVDD VDD 0 cap_cmim w=260u l=260u
+VDVDD DVDDS 0 pwl(0 {case==3 ? 0 : dvdd} 5u {case==3 ? 0 : dvdd} 15u {dvdd})
+RDVDD DVDDS DVDD 1
+XCDVDD DVDD 0 cap_cmim w=260u l=260u
 VPD PDS 0 pwl(0 {case==1 ? dvdd : 0} 5u {case==1 ? dvdd : 0} 5.005u 0)
 RPD PDS PD 1k
 VCLK CLKS 0 pulse(0 {dvdd} 1u 2.5n 2.5n {4u-2.5n} 8u)
@@ -17,14 +21,11 @@ XCVBG VBG 0 cap_cmim w=25.8u l=25.8u
 XREAD READY_BUF READY DVDD 0 sg13g2_buf_1
 XDUT VDD DVDD 0 CLK PD T0 T1 T2 T3 T4 VBG VTEMP READY thermo_top
 
+* one case a run, because the Icarus sequencer can't be restarted by reset
 .control
 save v(vbg) v(ready) v(vtemp)
-foreach case 1 2 3
-  alterparam case = $case
-  reset
-  tran 0.2u 305u
-  wrdata startup_{$case}.txt v(vbg) v(ready) v(vtemp)
-  destroy all
-end
+tran 0.2u 305u
+wrdata startup.txt v(vbg) v(ready) v(vtemp)
+eprint xdut.xseq.gated_clock_bit xdut.xseq.startup_bit xdut.xseq.ready_bit > startup_logic.txt
 .endc
 .end

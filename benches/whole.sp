@@ -1,13 +1,14 @@
 whole macro woken from power-down at code 16
 .include ../analog/thermo_top.spice
-.include ../analog/seq.spice
+.include seq_cosim.inc
 .include fixture.inc
 .include trim_static.inc
 .param vdd=3.3 dvdd=1.2 code=16 twake=5u
 
 .control
-save v(vtemp) v(ready) v(vbg)
+save v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1)
 tran 0.2u 1090u
-wrdata whole.txt v(vtemp) v(ready) v(vbg)
+wrdata whole.txt v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1)
+eprint xdut.xseq.gated_clock_bit xdut.xseq.startup_bit xdut.xseq.ready_bit > whole_logic.txt
 .endc
 .end

@@ -49,7 +49,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - With PD low, a VDD ramp leaves the sequencer unreset and READY early.
      - function
      - The sequencer is reset while VDD_OK is low; the start-up detector acts whenever the macro is awake.
-     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` does not complete in ngspice (listed).
+     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` case 2, a 10 us VDD ramp with PD
+       low, at every corner.
    * - R7
      - The level shifter does not flip at ss, -40 C, 1.08 V in, 3.6 V out.
      - function
@@ -71,11 +72,20 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - CI time
      - Settled runs start from the wake preset and last 200 us.
      - CI wall time in ``doc/run_times.md``.
+   * - R11
+     - The kit-cell sequencer at transistor level stops ngspice within 5 us of PD falling, so the whole circuit
+       never runs.
+     - function rows unmeasured
+     - The wake benches run the sequencer's gate-level netlist in Icarus through d_cosim, with threshold
+       bridges at half of DVDD and output bridges at DVDD with 100 ps edges. Every analog block, the level
+       shifters and the logic switch stay at transistor level, and an unknown logic output anywhere in a run
+       fails the bench. ``pd`` keeps the kit cells at transistor level for their leakage.
+     - ``whole`` and ``startup`` at every corner.
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function
      - ``downshift`` holds VDD_OK low until DVDD is above about 0.9 V and for 5 us more.
-     - ``downshift`` row ``downshift_cases``; ``startup`` case 3 does not complete in ngspice.
+     - ``downshift`` row ``downshift_cases``; ``startup`` case 3 at every corner.
    * - S2
      - The chopped offset follows the CLK duty cycle, which nothing bounds.
      - binding row

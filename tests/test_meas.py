@@ -9,7 +9,9 @@ import pytest
 from meas import (
     MeasureError,
     farthest,
+    first_unknown,
     period_averages,
+    read_logic,
     read_waves,
     ripple_pp,
     settled_value,
@@ -413,3 +415,51 @@ def test_command_fails_loudly(arguments):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.strip()
+
+
+def test_read_logic_states():
+    logic = read_logic(CASES / "logic_events.txt", ["ready", "CLOCK"])
+    assert list(logic["time"]) == pytest.approx([0.0, 2e-6, 4e-6, 5e-6, 6e-6, 7e-6])
+    assert list(logic["ready"]) == ["0", "0", "U", "1", "1", "1"]
+    assert list(logic["CLOCK"]) == ["0", "1", "0", "1", "U", "0"]
+
+
+@pytest.mark.parametrize(
+    "names, start, stop, expected",
+    [
+        (["ready"], 0.0, 1.0, (4e-6, "ready")),
+        (["clock"], 0.0, 1.0, (6e-6, "clock")),
+        (["clock", "ready"], 0.0, 1.0, (4e-6, "ready")),
+        (["ready", "clock"], 0.0, 1.0, (4e-6, "ready")),
+        (["ready", "clock"], 4.5e-6, 1.0, (4.5e-6, "ready")),
+        (["clock", "ready"], 5e-6, 1.0, (6e-6, "clock")),
+        (["ready"], 0.0, 3.9e-6, None),
+        (["clock", "ready"], 6.5e-6, 1.0, (6.5e-6, "clock")),
+        (["clock", "ready"], 7e-6, 1.0, None),
+    ],
+)
+def test_first_unknown(names, start, stop, expected):
+    logic = read_logic(CASES / "logic_events.txt", ["clock", "ready"])
+    found = first_unknown(logic, names, start, stop)
+    if expected is None:
+        assert found is None
+    else:
+        assert found[1] == expected[1]
+        assert found[0] == pytest.approx(expected[0])
+
+
+@pytest.mark.parametrize(
+    "name, names, message",
+    [
+        ("logic_missing.txt", ["ready"], "no such file"),
+        ("waves_named.txt", ["ready"], "no eprint table"),
+        ("logic_events.txt", ["su_en"], "no node su_en"),
+        ("logic_ragged.txt", ["ready"], "not an event row"),
+        ("logic_bad_state.txt", ["ready"], "not a logic state"),
+        ("logic_no_events.txt", ["ready"], "no events"),
+        ("logic_decreasing.txt", ["ready"], "decrease"),
+    ],
+)
+def test_read_logic_rejects(name, names, message):
+    with pytest.raises(MeasureError, match=message):
+        read_logic(CASES / name, names)

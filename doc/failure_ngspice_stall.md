@@ -24,5 +24,8 @@ What was found in by-hand runs of the schematic in a scratch folder (those decks
 The fix that holds is to keep each run short. Settled benches start from the wake preset, whose operating
 point is the loop closed through the start-up bypass with the chopper held in PH1, and run 200 us, about
 25 chopper periods, which settles VTEMP to well under 0.1 mV. The whole-circuit and start-up benches, which
-must wake from PD through the kit-cell sequencer, still stall within 5 us of PD falling, at the first clock
-edge or as VDD_OK rises, so their rows are listed as not measured. The cause inside ngspice or the kit's OSDI models was not found.
+must wake from PD, stalled within 5 us of PD falling, at the first clock edge or as VDD_OK rose, as long as
+they ran the kit-cell sequencer at transistor level. They now run the sequencer's gate-level netlist in
+Icarus through d_cosim (`failure_cosim.md`), with the level shifters, the logic switch and every analog block
+still at transistor level, and complete at typ, slow and fast. The power-down bench keeps the kit cells at
+transistor level, for their leakage, and completes because PD stays high through it. The cause inside ngspice or the kit's OSDI models was not found.

@@ -15,6 +15,14 @@ and must match the number of vectors exactly. Without either, the vectors are ca
 
 The time step is not uniform. A time point written twice, as ngspice can at a breakpoint, keeps its later row.
 
+## Logic event files
+
+The benches that run the sequencer in Icarus also write its output bits with `eprint NODE ... > FILE`. The table
+holds the node names, one a line under `Time or Step`, and then a row for every event with its time and one state
+a node. A state is `0`, `1` or `U` followed by its strength (`s`, `r`, `z` or `u`). `read_logic` keeps the state and
+drops the strength. A bench fails when `first_unknown` finds an unknown output anywhere in its run, because a
+value read from an unknown bit means nothing.
+
 ## Period averaging
 
 A period average is the trapezoid integral of the waveform over one whole period divided by the period. The
@@ -40,6 +48,8 @@ All times are in seconds and all values in the waveform's own unit.
 | `slope_fit(x, y)` | `(slope, intercept, residuals)` of the least-squares line | the lengths differ, fewer than two distinct x values, or a value is not finite |
 | `worst(values)` | the value of largest magnitude with its sign | no values, or a value is not finite |
 | `farthest(values, reference)` | the value farthest from `reference`, as it is | no values, or a value is not finite |
+| `read_logic(path, names)` | dict with the event times under `time` and each node's states as `0`, `1` or `U` | the file is missing or holds no eprint table; a name is not in the table; a row is ragged, has a token that is not a state, or the table has no events; event times decrease |
+| `first_unknown(logic, names, start=0, stop=inf)` | `(time, name)` of the earliest moment in the window at which one of `names` is unknown, or `None` | never |
 
 When `final` is not given, `settling_time` takes the mean of its last `periods` period averages. The result can
 be earlier than the instant the waveform enters tolerance by up to one period, and later by up to one period.

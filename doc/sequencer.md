@@ -69,6 +69,25 @@ on a pin, any unconnected or undriven input and any cell missing from the kit.
 | tie cells (sg13g2_tiehi) | 1 |
 | area | 812.9 um2 |
 
+## Co-simulation view
+
+The kit-cell netlist at transistor level stops ngspice at the reset release of a wake (see
+`failure_ngspice_stall.md`), so the benches that wake the macro (`whole`, `startup`) run the same
+synthesised Verilog netlist in Icarus through ngspice's d_cosim instead. `make cosim` compiles
+`benches/seq_cosim.sv`, a wrapper that carries the three inputs and three outputs as one vector each,
+with Yosys's `seq.v` and the kit's Verilog cell models into `build/seq/seq_cosim.vvp`.
+`benches/seq_cosim.inc` defines a subcircuit `seq` with the same ports as the kit-cell netlist, so
+`thermo_top` is unchanged.
+
+| bridge | setting | reason |
+|---|---|---|
+| inputs (adc_bridge) | one threshold at DVDD/2, 10 ps | a band between two thresholds turns a slow edge (VDD_OK at slow) into an unknown |
+| outputs (dac_bridge) | 0 to DVDD, 100 ps edges, unknown at DVDD/2 | about a kit cell's edge into the level shifters' inputs |
+
+Each bench writes the three output bits with `eprint`, and fails if any of them is unknown at any time
+in its run. The power-down bench keeps the kit cells at transistor level, because their leakage is
+what it measures.
+
 ## Tests
 
 `tests/test_seq.py` runs each testbench in `tests/cases` with Icarus on the RTL and on the
