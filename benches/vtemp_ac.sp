@@ -8,7 +8,7 @@ VTEMP stage loop gain with its feedback network and the ADC load
 .param vdd=3.3 dvdd=1.2
 
 * supplies and static controls: awake, start-up bypass closed, chopper frozen in PH1, code 16
-VVDD VDD 0 {vdd}
+.include supplies.inc
 VPDH PD_H 0 0
 VPDBH PDB_H 0 {vdd}
 VSUH SU_H 0 {vdd}
