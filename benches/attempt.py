@@ -54,25 +54,31 @@ def run_until_complete(folder, name, deck_for):
     raise SimulationError(f"{name} stalled in all {len(STEP_LIMITS)} attempts; see {folder}")
 
 
-def main():
-    deck, figures = Path(sys.argv[1]), sys.argv[2:]
-    folder = Path(setting("DIR"))
-    corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')}"
+def deck_lines(deck, parameters=""):
+    """The deck with the corner's header and cells, and the corner's supplies and any parameters last."""
+    text = [line for line in body(deck) if line.strip().lower() != ".end"]
+    corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')} {parameters}".rstrip()
+    return [f"* {deck.stem}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}", *text, corner, ".end"]
 
-    def lines():
-        text = [line for line in body(deck) if line.strip().lower() != ".end"]
-        return [f"* {deck.stem}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}", *text, corner, ".end"]
 
-    try:
-        attempt = run_until_complete(folder, "attempt", lines)
-    except SimulationError as error:
-        sys.exit(f"attempt: {error}")
-    print(f"attempts = {attempt}")
-    result = subprocess.run([sys.executable, str(HERE / "figures.py"), *figures], cwd=folder, text=True,
+def report(folder, arguments):
+    """Print the figures that figures.py takes from the waveforms in folder, and exit with its status."""
+    result = subprocess.run([sys.executable, str(HERE / "figures.py"), *arguments], cwd=folder, text=True,
                             capture_output=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
     sys.exit(result.returncode)
+
+
+def main():
+    deck, figures = Path(sys.argv[1]), sys.argv[2:]
+    folder = Path(setting("DIR"))
+    try:
+        attempt = run_until_complete(folder, "attempt", lambda: deck_lines(deck))
+    except SimulationError as error:
+        sys.exit(f"attempt: {error}")
+    print(f"attempts = {attempt}")
+    report(folder, figures)
 
 
 if __name__ == "__main__":

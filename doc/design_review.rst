@@ -81,6 +81,14 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
        shifters and the logic switch stay at transistor level, and an unknown logic output anywhere in a run
        fails the bench. ``pd`` keeps the kit cells at transistor level for their leakage.
      - ``whole`` and ``startup`` at every corner.
+   * - R12
+     - After PD falls the core settles first in a low-current state, VBG near one VBE, because the loop
+       amplifier's bias collapses with the core and the start-up detector lets go below that state.
+     - function
+     - Not fixed yet. The wake still completes (``whole`` settles VTEMP within 676 us at every corner), but
+       only after the start-up window has closed.
+     - ``startup`` at every corner, 1 of 3 cases started, missed and listed; ``whole`` prints the lowest VBG
+       and the lowest O1 (-0.889 V at typ), with no row on them yet.
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function

@@ -47,24 +47,27 @@ sg13g2_stdcell gates the chopper clock, opens the start-up window and raises REA
 
 ## Results
 
-All figures are from the schematic, in the full `signoff run signoff/thermo.toml` of commit 7b55245 on this
-machine; where a row holds at every corner, the worst corner is named.
+All figures are from the schematic, each from one `signoff sim signoff/thermo.toml BENCH --corner C` run a
+bench and corner on commit 753011e on this machine; where a row holds at every corner, the worst corner is
+named.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
 | temperature error after trim at 27 C, -40 to 85 C | +-3.0 C | 1.24 C | typ (codes 17, 18, 15 at typ, slow, fast) | met |
 | sensitivity before trim | 13.58 to 14.42 mV/C | 13.98 to 14.05 mV/C | slow, fast | met |
-| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.356 to 0.238 mV | slow | missed, pending |
-| unchopped offset beside it | printed | -20.9 to 20.3 mV | slow | printed |
-| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 0.46 mV pp | typ, seed 20 | met |
-| wake-up and READY after settling | 1.0 ms | not measured | | pending (ngspice stall) |
+| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.220 to 0.126 mV | slow | met |
+| unchopped offset beside it | printed | -19.1 to 20.5 mV | slow | printed |
+| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 0.26 mV pp | typ, seed 14 | met |
+| wake-up, PD falling to VTEMP settled and READY high | 1.0 ms | 820 us | every corner (READY) | met |
+| READY after VTEMP has settled | 0 us | 144 us | slow | met |
 | active current | 300 uA | 105 uA | typ | met |
 | power-down current | 200 nA | 11.1 nA | fast | met |
 | outputs in power-down | 1 mV | 0.015 mV | fast | met |
 | bandgap loop step overshoot | 20 % | 2.1 % | fast | met |
 | VTEMP stage phase margin | 45 deg | 88.8 deg | fast | met |
-| start-up cases | 2 cases | not measured | | pending (ngspice stall) |
-| function, woken from PD at code 16 | +-3 C typ, +-12 C corners | not measured | | pending (ngspice stall) |
+| start-up cases | 2 cases | 1 case | every corner | missed, pending |
+| function at typical, woken from PD at code 16 | +-3 C | 0.03 C | typ | met |
+| function at every corner | +-12 C | 2.01 C | fast | met |
 | trim step with tap mismatch, 30 seeds | 0.8 C | 0.790 C | typ | met |
 | trim span with tap mismatch, 30 seeds | 24 C | 24.30 C | typ | met |
 | level shifter at ss, -40 C, 1.08 V to 3.6 V | flips, 50 ns duty | flips, 4.9 ns | slow crossing | met |
@@ -72,20 +75,41 @@ machine; where a row holds at every corner, the worst corner is named.
 | chopper non-overlap | 10 ns | 13.4 ns | fast | met |
 | trim rows of the model, model agreement, logic bench and flow | | not built | | pending |
 
+The whole-circuit bench wakes the macro from PD at code 16 and runs for 1.09 ms. Its figures at each corner
+follow, from the same runs.
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| VTEMP settled within 1.4 mV after PD falls | 460 us | 676 us | 428 us |
+| READY after PD falls | 820 us | 820 us | 820 us |
+| settled VTEMP | 1.1884 V | 0.2466 V | 2.0282 V |
+| settled VBG | 1.0689 V | 1.0688 V | 1.0675 V |
+| lowest VBG from 10 us after PD falls | 0.688 V | 0.751 V | 0.596 V |
+| lowest O1, the loop amplifier's Miller node | -0.889 V | -0.875 V | -0.743 V |
+
+The core sits in a low-current state (VBG near one VBE) for about 200 us after PD falls, longer at slow, and
+leaves it only after the start-up window has closed. The start-up bench looks for VBG at its operating point
+at 300 us, about 290 us after PD falls or the supplies are up, and finds it only in the VDD ramp case, so the
+start-up row is missed and listed. The lowest O1 is printed as found; no row holds it yet.
+
 The typical transfer (`benches/transfer.json`) is 14.019 mV/C through 1.1942 V at 27 C, with a bow of
 0.46 C, from the tempco bench at typical.
 
 No layout exists yet, so nothing here is extracted. Rows not met stand in `signoff/pending` with their reason,
-and `signoff run` prints the full table. The whole-circuit and start-up benches, which wake the macro from PD
-through the transistor-level sequencer, stop in ngspice (see `doc/failure_ngspice_stall.md`); the settled
-benches start from the wake preset instead.
+and `signoff run` prints the full table. The wake benches (`whole`, `startup`) run the sequencer's gate-level
+netlist in Icarus through d_cosim, because the kit cells at transistor level stop ngspice at the reset
+release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the logic switch stay at
+transistor level, and the power-down bench keeps the kit cells too. The settled benches start from the wake
+preset. The macro's benches feed VDD and DVDD through 1 ohm with 100 pF of decoupling, and the level shifter,
+detector and clock generator benches through 1 to 10 ohm.
 
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command, and the IHP SG13G2 kit under `$PDK_ROOT`,
-ngspice 45, Yosys and Icarus Verilog. `signoff run signoff/thermo.toml` simulates every bench at every
-corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+ngspice 45 with its d_cosim code model and Icarus library (`ivlng.so`), Yosys and Icarus Verilog.
+`signoff run signoff/thermo.toml` simulates every bench at every corner and holds each figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 ## Commands
 
@@ -93,4 +117,5 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
     make test       # the project's tests, then signoff run on every configuration
 
 `make transfer` rewrites `benches/transfer.json`, the typical transfer that the trim search and the
-transfer row compare against, from a typical tempco run. `make seq` regenerates the sequencer netlist.
+transfer row compare against, from a typical tempco run. `make seq` regenerates the sequencer netlist, and
+`make cosim` compiles its gate-level Verilog for the wake benches.

@@ -28,4 +28,7 @@ must wake from PD, stalled within 5 us of PD falling, at the first clock edge or
 they ran the kit-cell sequencer at transistor level. They now run the sequencer's gate-level netlist in
 Icarus through d_cosim (`failure_cosim.md`), with the level shifters, the logic switch and every analog block
 still at transistor level, and complete at typ, slow and fast. The power-down bench keeps the kit cells at
-transistor level, for their leakage, and completes because PD stays high through it. The cause inside ngspice or the kit's OSDI models was not found.
+transistor level, for their leakage, and completes because PD stays high through it. Since the change,
+the macro's benches feed VDD and DVDD through 1 ohm with 100 pF of decoupling, and every run listed in the
+README completed, none needing more than two attempts. The cause of the stalls inside ngspice or the kit's
+OSDI models was not found.

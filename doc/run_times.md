@@ -10,12 +10,23 @@ whole run 27.6 minutes of wall time. Every ngspice run uses one thread.
 | offset | 30 | 134 s | 2558 s |
 | tempco | 3 | 399 s | 1177 s |
 | trim27 | 3 | 250 s | 739 s |
-| startup | 3 | 138 s | 266 s (each stalls) |
 | loopstep | 3 | 91 s | 264 s |
 | active | 1 | 83 s | 83 s |
-| whole | 3 | 30 s | 79 s (each stalls) |
 | pd | 3 | 16 s | 45 s |
 | clkgen, downshift, lvlshift, trim_units, vtemp_ac | 44 | 9 s | 54 s |
 
 ``.ci/run`` on commit baf0dd3, in a fresh clone with an empty HOME, took 1536 s (25.6 minutes) of wall
 time, of which the spec check took 1528 s. It ended SIGNOFF OPEN with 91 tests passed.
+
+The wake benches were rebuilt afterwards on the Icarus sequencer. Their CPU times below come from single
+`signoff sim` runs of the benches of commit 753011e, with up to twenty other ngspice runs sharing the
+machine, so their wall times meant nothing. The whole run at typ is an earlier one of the same bench with
+ideal supplies.
+
+| bench | runs | CPU time of the longest run | CPU time in all |
+|---|---|---|---|
+| whole | 3 | 833 s (slow) | 2325 s |
+| startup | 3, of three cases each | 675 s (slow) | 1918 s |
+
+Together they add about 4200 s of CPU time, roughly nine minutes of wall time on 8 cores if the other
+benches fill the cores around them.

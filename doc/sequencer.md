@@ -3,8 +3,9 @@
 The sequencer `seq` is synthesisable SystemVerilog (`rtl/seq.sv`) on DVDD in sg13g2_stdcell. It gates
 the chopper clock at the pin, holds itself in reset while the macro is powered down or VDD is absent,
 enables the start-up branch for a fixed window and raises READY after a fixed count. The kit-cell
-netlist `analog/seq.spice` is generated from the RTL by `make seq` and is included by the transistor
-benches. It is never edited by hand.
+netlist `analog/seq.spice` is generated from the RTL by `make seq` and is included by the power-down
+bench, while the wake benches run the same netlist in Icarus (see Co-simulation view). It is never
+edited by hand.
 
 ## Ports
 
