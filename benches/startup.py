@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -12,8 +13,14 @@ STARTED_BY = 300e-6
 
 def main():
     folder = Path(setting("DIR"))
+    # The compiled sequencer is copied beside the decks and named there without a path, because ngspice folds
+    # the .model line to lower case and a project path with capitals is then not found.
+    shutil.copy(ROOT / "build" / "seq" / "seq_cosim.vvp", folder / "seq_cosim.vvp")
+    text = (ROOT / "benches" / "seq_cosim.inc").read_text()
+    if "$ROOT/build/seq/seq_cosim.vvp" not in text:
+        sys.exit("startup: benches/seq_cosim.inc no longer names $ROOT/build/seq/seq_cosim.vvp")
     cosim = folder / "seq_cosim.inc"
-    cosim.write_text((ROOT / "benches" / "seq_cosim.inc").read_text().replace("$ROOT", str(ROOT)))
+    cosim.write_text(text.replace("$ROOT/build/seq/", "./"))
 
     for case in CASES:
         def deck():

@@ -20,3 +20,13 @@ them. With the Icarus sequencer, a small deck of the bridges and d_cosim alone c
 1 ms case and then hung in the second after printing its operating point. Why d_cosim does not take up
 its Icarus simulation again after `reset` was not looked into. `benches/startup.py` now runs each case as
 an ngspice process of its own, one after the other in the bench's run folder.
+
+## Project path folded to lower case
+
+The start-up bench, a command bench, first named the compiled sequencer by its full path in the d_cosim
+model line. It ran in the working tree, but in a fresh clone under a temporary folder with capitals in its
+name every case failed with "Unable to open input file", because ngspice folds the .model line to lower
+case. The bench's failure was caught, but its row was already listed as missed, so `.ci/run` still ended
+SIGNOFF OPEN. `benches/startup.py` now copies the compiled sequencer into its run folder and names it
+without a path, as signoff does for plain decks.
+

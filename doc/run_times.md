@@ -30,3 +30,9 @@ ideal supplies.
 
 Together they add about 4200 s of CPU time, roughly nine minutes of wall time on 8 cores if the other
 benches fill the cores around them.
+
+`.ci/run` on commit 769cc62, in a fresh clone with an empty HOME, took 2653 s (44.2 minutes) of wall time,
+of which the spec check took 2646 s, and ended SIGNOFF OPEN with 108 tests passed. The three whole-circuit
+runs were started last and set the end. In that run the start-up bench failed on its first case at every
+corner (`failure_cosim.md`), so its 1900 s of CPU time are not in it.
+
