@@ -48,10 +48,7 @@ sg13g2_stdcell gates the chopper clock, opens the start-up window and raises REA
 ## Results
 
 All figures are from the schematic, in the full `signoff run signoff/thermo.toml` that `.ci/run` made of
-commit 769cc62 on this machine, except the start-up row, whose bench failed there (see
-`doc/failure_cosim.md`) and whose figure comes from one `signoff sim signoff/thermo.toml startup --corner C`
-run a corner on the benches of commit 753011e. Single-bench runs of every other bench on 753011e gave the
-same figures. Where a row holds at every corner, the worst corner is named.
+commit bf975da on this machine; where a row holds at every corner, the worst corner is named.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|

@@ -36,3 +36,8 @@ of which the spec check took 2646 s, and ended SIGNOFF OPEN with 108 tests passe
 runs were started last and set the end. In that run the start-up bench failed on its first case at every
 corner (`failure_cosim.md`), so its 1900 s of CPU time are not in it.
 
+With the start-up bench mended, `.ci/run` on commit bf975da, in a fresh clone with an empty HOME, took
+3196 s (53.3 minutes) of wall time, of which the spec check took 3189 s, and ended SIGNOFF OPEN with 108
+tests passed. This is over the 30-minute target. The 90 ripple runs and the six wake runs (three whole,
+three start-up of three cases each) are the largest costs.
+
