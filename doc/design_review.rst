@@ -88,7 +88,7 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Not fixed yet. The wake still completes (``whole`` settles VTEMP within 676 us at every corner), but
        only after the start-up window has closed.
      - ``startup`` at every corner, 1 of 3 cases started, missed and listed; ``whole`` prints the lowest VBG
-       and the lowest O1 (-0.889 V at typ), with no row on them yet.
+       and the lowest O1 (-0.889 V at typ, schematic, ``.ci/run`` of bf975da), with no row on them yet.
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function

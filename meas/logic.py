@@ -3,19 +3,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .waves import NUMBER, MeasureError
+from .waves import NUMBER, MeasureError, read_text
 
 STATE = re.compile(r"([01U])([srzu])")
 
 
 def read_logic(path, names):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: {error}") from None
+    lines = read_text(path).splitlines()
 
     # eprint writes the node names one a line under "Time or Step", then a row for every event
     try:

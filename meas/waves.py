@@ -11,16 +11,20 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path, names=None):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file") from None
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+
+
+def read_waves(path, names=None):
+    path = Path(path)
+    text = read_text(path)
 
     rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not rows:
