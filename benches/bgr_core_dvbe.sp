@@ -1,0 +1,23 @@
+bgr_core: delta-VBE between Q1 and the eight Q4 devices at 5 uA each
+.include ../analog/bgr_core.spice
+
+* 5 uA into Q1 and 5 uA shared by Q4's eight devices: eight times the density ratio
+IVA 0 VA 5u
+IVBE 0 VBE 5u
+XDUT VA VB VBG VBE 0 bgr_core
+
+* kT/q ln 8 at the run's temperature, which the measured difference is divided by
+BVT VT 0 v=8.617333e-5*(temper+273.15)*ln(8)
+
+.control
+set num_threads=1
+op
+let dvbe = v(va) - v(vbe)
+let dvbe_mV = dvbe * 1000
+let ratio = dvbe / v(vt)
+let vbe_mV = v(va) * 1000
+echo dvbe_mV = $&dvbe_mV
+echo dvbe_ratio = $&ratio
+echo vbe_q1_mV = $&vbe_mV
+.endc
+.end

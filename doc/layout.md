@@ -1,0 +1,157 @@
+# Layout of bgr_core and chop_ota
+
+The two precision blocks of the loop are drawn by one klayout.db script, `layout/core.py`, from the
+kit's SG13_dev PCells (npn13G2, rsil, nmosHV, pmosHV, cmim, ptap1, ntap1), one instance at a time,
+with straight wires between them. Each cell goes to its own GDS; `layout/picture.py` renders the
+pictures below. Both cells match their schematics in `analog/` device for device.
+
+    $PYTHON_EXE layout/core.py build/layout       # build/layout/bgr_core.gds, build/layout/chop_ota.gds
+    $PYTHON_EXE layout/picture.py build/layout doc  # doc/layout_bgr_core.png, doc/layout_chop_ota.png
+
+The script writes the same bytes on every run (no GDS time stamps).
+
+## Wiring scheme
+
+In the transistor and npn rows every terminal rises on a short Metal2 stub to a horizontal Metal3
+track; a net that leaves its group of tracks lands with a Via3 on a vertical Metal4 bus. The
+resistor heads of bgr_core reach Metal2 tracks on Metal1 instead. Ports are labelled on their
+Metal4 bus near its top end (Metal4 text and pin, datatypes 25 and 2). Metal1 is used only inside
+devices and for short straps, Metal5 and TopMetal1 only for the Miller capacitor.
+
+## bgr_core
+
+![bgr_core](layout_bgr_core.png)
+
+The 5 x 5 npn13G2 array sits at the lower left, the seven Metal4 buses in the middle, and the rsil
+array of 21 vertical units on the right.
+
+| part | arrangement |
+|---|---|
+| npn13G2 array | 25 single-emitter devices at 6.3 x 6.71 um pitch, neighbouring substrate rings shared |
+| array map (rows, bottom to top) | `D Q4 Q2 Q4 D` / `Q2 Q3 Q4 Q3 Q2` / `Q4 Q2 Q1 Q2 Q4` / `Q2 Q3 Q4 Q3 Q2` / `D Q4 Q2 Q4 D` |
+| rsil array | `D B A B B A B B A B A B A B B A B B A B D` at 1.5 um pitch, A = R1 (7 units), B = R2 (12 units), D = dummy |
+| resistor units | w = 0.5 um, l = 110 um each, straight, as in the schematic |
+| substrate ties | one ptap1 at the start of each array row, on VSS |
+| size | 81.7 x 122.0 um; 9962.5 um2 is bgr_core.area_um2 of `signoff run signoff/bgr_core.toml` |
+
+Each group of the array (Q1, Q2, Q3, Q4, dummies) is symmetric about the array's centre under a
+half turn, so their centroids coincide. Every device has its collector strapped to its base on
+Metal1 beside the emitter; the emitters sit on a Metal3 ground track that runs through the middle
+of each row. The two series chains are interdigitated about the middle of the resistor array and
+closed head to head on Metal2 tracks above and below it; R1 runs from VB at the top to Q2's
+collector at the bottom, R2 from VBG at the bottom to Q3's collector at the bottom. The end
+dummies have both heads on VSS.
+
+| port | metal | x, y of label (um) |
+|---|---|---|
+| VSS | Metal4 | 30.0, 108.7 |
+| VA | Metal4 | 32.0, 108.7 |
+| VBE | Metal4 | 34.0, 108.7 |
+| VB | Metal4 | 40.0, 108.7 |
+| VBG | Metal4 | 42.0, 108.7 |
+
+## chop_ota
+
+![chop_ota](layout_chop_ota.png)
+
+Six device rows on the left, bottom to top: the chopper switches with the power-down clamps and
+the Miller stage, two rows of the NMOS load, two rows of the PMOS input pair, and the bias mirror
+with the power-down pull-ups. The Metal4 buses stand to their right and the 60 x 60 um cap_cmim at
+the right edge. Below each row is a channel of Metal3 tracks for its sources, drains and ties;
+gates rise into the channel above. In every channel the gate tracks lie under the source and drain
+tracks, so no two stubs cross.
+
+| part | arrangement |
+|---|---|
+| input pair rows (PMOS 4/10 um) | `M1A M2A - M2B M1B` over `M2C M1C - M1D M2D`, one shared NWell |
+| load rows (NMOS 4/8 um) | `M3A M4A - M4B M3B` over `M4C M3C - M3D M4D` |
+| switch row | `SI1 SI2 SI3 SI4 SO1 SO2 SO3 SO4 PD2 PD3`, identical 0.5/0.5 um units at 2 um pitch, then M6A, M6B |
+| bias row | `MB1 MT ML MB2` (diodes at the ends), then PD1, PD4 |
+| ties | ntap1 (1 x 1 um) at both ends of each PMOS row and in the middle (`-` above) of the pair rows; ptap1 at both ends of each NMOS row and in the middle of the load rows |
+| Miller capacitor | cap_cmim 60 x 60 um: Metal5 plate on O1, TopMetal1 plate on OUT |
+| size | 153.5 x 75.4 um, of which the capacitor takes 61.2 x 61.2 um; 11574 um2 is chop_ota.area_um2 of `signoff run signoff/chop_ota.toml` |
+
+Each side of the pair and of the load is four series units in a two-row common centroid: each side
+has one unit in each of the four columns and two in each row, so both sides share one centroid.
+Sources, drains and gates are joined on tracks, which lets the series order ignore the placement.
+The tracks under the switch row are ordered `NG D1 G1 INP VSS INN G2 D2 O1 OUT`, so
+G1 and G2, INP and INN, D1 and D2 each see mirrored neighbours over their long run to the buses
+(O1 rests near NG). The clock and power-down buses stand together on the left, apart from INP and
+INN, each of which lies between two quiet buses. The capacitor is kept off the transistors, so no
+clock track runs under the O1 plate.
+
+| net pair | coupling (fF), extracted layout |
+|---|---|
+| PH1 to INP, INN | 0.09, 0.09 |
+| PH1 to G1, G2 | 0.24, 0.31 |
+| PH2 to G1, G2 | 0.23, 0.24 |
+| G1 to D1, G2 to D2 | 9.58, 9.35 |
+| G1 to INP, G2 to INN | 6.77, 6.68 |
+
+These come from `signoff extract signoff/chop_ota.toml chop_ota` (the C lines of
+`build/extracted/chop_ota.spice`).
+
+| port | metal | x, y of label (um) |
+|---|---|---|
+| PH1B | Metal4 | 58.5, 73.8 |
+| PH2B | Metal4 | 60.1, 73.8 |
+| PH1 | Metal4 | 61.7, 73.8 |
+| PH2 | Metal4 | 63.3, 73.8 |
+| PD_H | Metal4 | 64.9, 73.8 |
+| PDB_H | Metal4 | 66.5, 73.8 |
+| VDD | Metal4 | 68.1, 73.8 |
+| INP | Metal4 | 69.7, 73.8 |
+| VSS | Metal4 | 71.3, 73.8 |
+| INN | Metal4 | 72.9, 73.8 |
+| IB | Metal4 | 74.5, 73.8 |
+| OUT | Metal4 | 87.3, 73.8 |
+
+PH1B and PH2B drive no device in the schematic; their buses are labelled and connect to nothing.
+
+## Results
+
+Each cell has its own configuration of kind analog, `signoff/bgr_core.toml` and
+`signoff/chop_ota.toml`, with the corners typ (tt, 3.3 V, 27 C), slow (ss, 2.7 V, -40 C, wcs) and
+fast (ff, 3.6 V, 85 C, bcs), capacitance-only extraction, and one row on the block alone.
+
+    $PYTHON_EXE layout/core.py build/layout
+    signoff run signoff/bgr_core.toml
+    signoff run signoff/chop_ota.toml
+
+| check | bgr_core | chop_ota |
+|---|---|---|
+| drc (kit's KLayout deck, density and antennas not run) | no violation | no violation |
+| lvs (Magic and netgen) | 44 devices and 5 ports match | 35 devices and 12 ports match |
+| pex, wiring capacitance | 401.9 fF | 539.4 fF |
+| spec row | dvbe_ratio | open_loop_gain |
+| planted fault | bgr_core_npn_grid, caught by lvs | none |
+| verdict | SIGNOFF PASS | SIGNOFF PASS |
+
+The rows, simulated on the extracted layout by the same runs (per corner with
+`signoff sim signoff/bgr_core.toml bgr_core_dvbe --corner C -j 2 --out DIR`, and the same for
+`chop_ota_gain`):
+
+| row | bench | limit | typ | slow | fast |
+|---|---|---|---|---|---|
+| dvbe_ratio | `benches/bgr_core_dvbe.sp`: (VA - VBE) / (kT/q ln 8), 5 uA into Q1 and into Q4's eight devices | 0.99 to 1.05 | 1.0257 | 1.0158 | 1.0348 |
+| open_loop_gain (dB) | `benches/chop_ota_gain.sp`: INP to OUT at 1 Hz, phases held in PH1, IB 1 uA, inputs at 0.7 V, 1 pF load | at least 80 | 90.11 | 90.36 | 90.25 |
+
+One device too many or too few in Q4 moves dvbe_ratio by about 6% (ln 9/8 or ln 7/8 over ln 8),
+outside the window at every corner. The 80 dB keeps the static error between VA and VB under
+0.1 mV for a 1 V move of the loop output. Neither bench runs mismatch.
+
+## The extracted netlists
+
+`signoff extract signoff/bgr_core.toml bgr_core` and `signoff extract signoff/chop_ota.toml chop_ota`
+write `build/extracted/bgr_core.spice` and `build/extracted/chop_ota.spice` in a few seconds: flat,
+with the schematic's port order and net names, devices and wiring capacitances. Extraction keeps
+only what the layout shows, so the npn13G2 instances come out without the schematic's `selft=0`
+and simulate with the kit's self-heating on. At 5 uA this moves VA by 0.05 mV (dvbe_ratio 1.0257
+extracted against 1.0265 on the schematic at typ). Whole-macro runs from zero current and at -40 C,
+which the schematic's comment names, were not run on the extracted core.
+
+## Planted fault
+
+`tests/faults/bgr_core_npn_grid.patch` writes Q2 for Q4 in the second row of the array map. The
+`[[fault]]` entry in `signoff/bgr_core.toml` rebuilds the GDS and expects lvs to fail; the run above
+reports it caught: Q2 with 9 emitters and Q4 with 7 against 8 each in the schematic.
