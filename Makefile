@@ -1,11 +1,14 @@
 SEQ_BUILD ?= build/seq
 CONFIG ?= signoff/thermo.toml
+PYTHON_EXE ?= python3
+LAYOUT_GDS = build/layout/bgr_core.gds build/layout/chop_ota.gds
+CORE_NETLIST = build/layout/bgr_core.spice
 
-.PHONY: all deps seq cosim whole test transfer clean
+.PHONY: all deps seq cosim layout pictures whole test transfer clean
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-all: seq cosim
+all: seq cosim layout
 
 seq: analog/seq.spice
 
@@ -22,15 +25,34 @@ analog/seq.spice: $(SEQ_BUILD)/seq.json rtl/netlist.py
 $(SEQ_BUILD)/seq_cosim.vvp: benches/seq_cosim.sv $(SEQ_BUILD)/seq.v
 	iverilog -g2012 -gno-specify -o $@ -s seq_cosim $^ $(STDCELL)/sg13g2_stdcell.v $(STDCELL)/sg13g2_udp.v
 
+layout: $(LAYOUT_GDS) $(CORE_NETLIST)
+
+# the drawn core and its pictures in doc/
+$(LAYOUT_GDS) &: layout/core.py
+	$(PYTHON_EXE) layout/core.py build/layout
+
+# The extracted core is simulated with self-heating off, as in its schematic, because the kit's thermal
+# network stops ngspice at -40 C; each device dissipates under 25 uW.
+$(CORE_NETLIST): build/layout/bgr_core.gds signoff/bgr_core.toml
+	signoff extract signoff/bgr_core.toml bgr_core
+	sed -E 's/^(X[^ ]+( [^ ]+){4} npn13g2( .*)?)$$/\1 selft=0/I' build/extracted/bgr_core.spice > $@
+	grep -c 'selft=0' $@
+
+pictures: $(LAYOUT_GDS) layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/layout doc
+
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 
-whole: deps seq cosim
+whole: deps seq cosim layout
 	signoff sim $(CONFIG) whole --corner typ
 
-test: deps seq cosim
+# every configuration in signoff/, the drawn blocks first
+CONFIGS = $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+
+test: deps seq cosim layout
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 transfer: deps seq
 	mkdir -p build

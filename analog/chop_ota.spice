@@ -8,18 +8,31 @@ XML OUT IB VDD VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 
 
 * input chopper
 * INP reaches the pair on the side whose drain is the output in each phase, because the Miller stage inverts
-XSI1 INP PH1 G2 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u $ small switches keep the injected charge near 0.1 fC
+XSI1 INP PH1 G2 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u $ minimum switches inject about 2 fC each
 XSI2 INN PH1 G1 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 XSI3 INP PH2 G1 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 XSI4 INN PH2 G2 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 
 * input pair
-XM1 D1 G1 TAIL VDD sg13_hv_pmos w=1u l=10u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ W/L of 0.1 at 0.25 uA holds gm near 1 uS, so a 10 pF Miller capacitor sets 15 kHz
-XM2 D2 G2 TAIL VDD sg13_hv_pmos w=1u l=10u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* Each side is four series units, so the pair keeps the W/L of 0.1 with sixteen times the area of one 1/10 um device
+XM1A D1 G1 M1S1 VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 160 um2 a side brings the unchopped offset near 5 mV 3 sigma
+XM1B M1S1 G1 M1S2 VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM1C M1S2 G1 M1S3 VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM1D M1S3 G1 TAIL VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM2A D2 G2 M2S1 VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM2B M2S1 G2 M2S2 VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM2C M2S2 G2 M2S3 VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM2D M2S3 G2 TAIL VDD sg13_hv_pmos w=4u l=10u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * chopped mirror load
-XM3 D1 NG VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM4 D2 NG VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XM3A D1 NG M3S1 VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ four series units of 4/8 um keep the W/L of 1/8 with sixteen times the area
+XM3B M3S1 NG M3S2 VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM3C M3S2 NG M3S3 VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM3D M3S3 NG VSS VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM4A D2 NG M4S1 VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM4B M4S1 NG M4S2 VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM4C M4S2 NG M4S3 VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XM4D M4S3 NG VSS VSS sg13_hv_nmos w=4u l=8u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * output chopper
 XSO1 D1 PH1 NG VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u $ M3 is the diode in PH1 and M4 in PH2, so the load's offset is chopped with the pair's
@@ -28,7 +41,7 @@ XSO3 D2 PH2 NG VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58
 XSO4 D1 PH2 O1 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 
 * miller stage
-XM6A OUT O1 VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ two units at 0.5 uA match the load's current density, so O1 rests near NG
+XM6A OUT O1 VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ two 1/8 um units at 0.5 uA match the load's current density, so O1 rests near NG
 XM6B OUT O1 VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCC OUT O1 cap_cmim w=60u l=60u $ 5.4 pF of Miller capacitance
 

@@ -1,4 +1,4 @@
-.subckt sc_lpf VDD VSS IN OUT PH1 PH1B PH2 PH2B SU_H SUB_H PD_H
+.subckt sc_lpf VDD VSS IN OUT PH1 PH1B PH2 PH2B SU_H SUB_H PD_H PDB_H
 
 * sample on PH1
 XS1N IN PH1 HOLD VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
@@ -15,4 +15,7 @@ XC2 VDD OUT cap_cmim w=80u l=80u $ 9.6 pF with the mirror gates, memory z near 0
 * start-up bypass
 XSUN IN SU_H OUT VSS sg13_hv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ the loop runs in continuous time during the start-up window
 XSUP IN SUB_H OUT VDD sg13_hv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* power-down preset
+XPH HOLD PDB_H VDD VDD sg13_hv_pmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u $ the held sample starts at VDD with GATE and the amplifier output, so the first share moves nothing
 .ends sc_lpf

@@ -17,16 +17,15 @@ XCG VDD VSS CLK_H PH1 PH1B PH2 PH2B PD_H clkgen
 XCORE VA VB VBG VBE VSS bgr_core
 XBIAS VDD VSS GATE VA VB VBG VBE IB_OTA IB_VT PD_H PDB_H bgr_bias
 XOTA VDD VSS VB VA LOOP PH1 PH1B PH2 PH2B IB_OTA PD_H PDB_H chop_ota
-XLPF VDD VSS LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H sc_lpf
+XLPF VDD VSS LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H PDB_H sc_lpf
 
 * temperature output
 XTRIM VBG VREF TH0 TH1 TH2 TH3 TH4 TBH0 TBH1 TBH2 TBH3 TBH4 VSS trim_dac
 XAMP VDD VSS VREF VBE VTEMP VTEMP IB_VT PD_H PDB_H vtemp_amp
 
 * estimated wire loads
+* VA, VB, VBG and VBE have none here, because the drawn core and amplifier bring their own extracted wiring.
 XWGATE GATE VDD cparasitic c=150f
-XWVBG VBG VSS cparasitic c=100f
-XWVBE VBE VSS cparasitic c=100f
 XWVREF VREF VSS cparasitic c=50f
 XWVTEMP VTEMP VSS cparasitic c=150f
 XWPH1 PH1 VSS cparasitic c=60f

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-STEP_LIMITS = (None, "0.1u", "0.05u")
+ATTEMPTS = ((None, None), (None, "cshunt=1e-16"), ("0.1u", None), ("0.05u", None))
 STALL = "Timestep too small"
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|no such command|Unable to open")
 
@@ -26,10 +26,12 @@ def body(deck):
     return resolved
 
 
-def with_step_limit(lines, limit):
-    if limit is None:
-        return lines
-    return [re.sub(r"^(\s*tran\s+\S+\s+\S+)\s*$", rf"\1 0 {limit}", line) for line in lines]
+def adjusted(lines, limit, option):
+    if limit is not None:
+        lines = [re.sub(r"^(\s*tran\s+\S+\s+\S+)\s*$", rf"\1 0 {limit}", line) for line in lines]
+    if option is not None:
+        lines = [*lines[:-1], f".options {option}", lines[-1]]
+    return lines
 
 
 class SimulationError(Exception):
@@ -38,11 +40,11 @@ class SimulationError(Exception):
 
 def run_until_complete(folder, name, deck_for):
     """Run the deck that deck_for() gives, as NAME_N.sp in folder, and return the attempt that completed."""
-    # A run that stalls is repeated with a tighter step limit, because ngspice stalls at a few chopper edges
-    # with the kit's models. Every figure still comes from a run that completed.
-    for attempt, limit in enumerate(STEP_LIMITS, start=1):
+    # A run that stalls is repeated with 0.1 fF on every node, then with tighter step limits, because ngspice
+    # stalls at a few chopper edges with the kit's models. Every figure still comes from a run that completed.
+    for attempt, (limit, option) in enumerate(ATTEMPTS, start=1):
         stem = f"{name}_{attempt}"
-        (folder / f"{stem}.sp").write_text("\n".join(with_step_limit(deck_for(), limit)) + "\n")
+        (folder / f"{stem}.sp").write_text("\n".join(adjusted(deck_for(), limit, option)) + "\n")
         done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{stem}.log").write_text(log)
@@ -51,13 +53,21 @@ def run_until_complete(folder, name, deck_for):
         if done.returncode != 0 or FATAL.search(log):
             raise SimulationError(f"ngspice failed on {stem}; see {folder / (stem + '.log')}")
         return attempt
-    raise SimulationError(f"{name} stalled in all {len(STEP_LIMITS)} attempts; see {folder}")
+    raise SimulationError(f"{name} stalled in all {len(ATTEMPTS)} attempts; see {folder}")
+
+
+def swept(deck):
+    """Parameters of the deck's own .param lines that the row sets, such as duty from an at table."""
+    names = re.findall(r"(?im)^\.param\s+(.*)$", deck.read_text())
+    declared = [word.split("=")[0].strip() for line in names for word in line.split() if "=" in word]
+    return " ".join(f"{name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in declared
+                    if name not in ("vdd", "dvdd") and f"SIGNOFF_{name.upper()}" in os.environ)
 
 
 def deck_lines(deck, parameters=""):
     """The deck with the corner's header and cells, and the corner's supplies and any parameters last."""
     text = [line for line in body(deck) if line.strip().lower() != ".end"]
-    corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')} {parameters}".rstrip()
+    corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')} {swept(deck)} {parameters}".rstrip()
     return [f"* {deck.stem}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}", *text, corner, ".end"]
 
 

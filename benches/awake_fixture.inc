@@ -3,7 +3,7 @@
 * awake from the start, with the loop closed through the start-up bypass and the chopper held in PH1
 * The operating point of that state is the wake preset, so the chopped loop only has to settle its last millivolts.
 VPD PD 0 0
-VCLKG CLKGS 0 pwl(0 {dvdd} 1u {dvdd} {1u+2.5n} 0 5u 0 {5u+2.5n} {dvdd} 9u {dvdd} {9u+2.5n} 0 r=1u)
+VCLKG CLKGS 0 pwl(0 {dvdd} 1u {dvdd} {1u+2.5n} 0 5u 0 {5u+2.5n} {dvdd} 9u {dvdd} r=1u)
 RCLKG CLKGS CLK_G 1k
 VSUEN SUENS 0 pwl(0 {dvdd} {tpreset} {dvdd} {tpreset+2.5n} 0)
 RSUEN SUENS SU_EN 1k
@@ -17,3 +17,6 @@ XDUT VDD DVDD 0 CLK_G SU_EN PD T0 T1 T2 T3 T4 VBG VTEMP thermo_analog
 .nodeset v(xdut.pd_h)=0 v(xdut.pdb_h)={vdd} v(xdut.su_h)={vdd} v(xdut.sub_h)=0 v(xdut.ph1)={vdd} v(xdut.ph1b)=0
 + v(xdut.ph2)=0 v(xdut.ph2b)={vdd} v(xdut.gate)={vdd-1.3} v(xdut.loop)={vdd-1.3} v(xdut.va)=0.7 v(xdut.vb)=0.7
 + v(xdut.vbe)=0.7 v(vbg)=1.07 v(vtemp)=1.2
+* GATE, the amplifier output and the detector are held at the awake point for the operating point, because
+* from the nodeset alone Newton can land on the start-up state with GATE near VDD.
+.ic v(xdut.gate)={vdd-1.3} v(xdut.loop)={vdd-1.3} v(xdut.xbias.sense)={vdd}

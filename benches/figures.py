@@ -156,20 +156,41 @@ def loopstep(step_at):
     show("overshoot_pct", max(peak - 1.0, 0.0) * 100)
 
 
-def startup(cases, started_by):
-    started = 0
-    for case, deadline in zip(cases, started_by):
-        data = waves(f"startup_{case}.txt", ["vbg", "ready", "vtemp"])
+def startup(cases, begin=5e-6):
+    started = {}
+    lowest_o1 = math.inf
+    for case in cases:
+        data = waves(f"startup_{case}.txt", ["vbg", "ready", "vtemp", "o1"])
         time = data["time"]
         logic_known(f"startup_{case}_logic.txt", time[-1])
-        near = time >= deadline - 4 * PERIOD
-        vbg_ok = bool(np.all(np.abs(data["vbg"][near] - 1.07) < 0.05))
-        up = rising_edge(time, data["vbg"], 1.02, 0.0)
-        ready = rising_edge(time, data["ready"], setting("dvdd") / 2, 0.0)
-        early = ready < up + 100e-6
-        print(f"case_{case} = {int(vbg_ok and not early)}")
-        started += vbg_ok and not early
-    show("cases_started", started)
+        near = time >= last_period_end(time[-1]) - 4 * PERIOD
+        at_point = bool(np.all(np.abs(data["vbg"][near] - 1.07) < 0.05))
+        if case == "low_current":
+            started[case] = at_point
+            print(f"case_{case} = {int(at_point)}")
+            continue
+
+        # each named case runs until READY, which must follow VTEMP's settling
+        lowest_o1 = min(lowest_o1, float(np.min(data["o1"][time > begin])))
+        ready = rising_edge(time, data["ready"], setting("dvdd") / 2, begin)
+        if not math.isfinite(ready):
+            print(f"startup: READY never rose in case {case}", file=sys.stderr)
+            started[case] = False
+            print(f"case_{case} = 0")
+            continue
+        start = first_period_after(begin)
+        final = settled_value(time, data["vtemp"], PERIOD, stop=last_period_end(time[-1]))
+        settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final,
+                                        stop=last_period_end(time[-1])) + PERIOD
+        show(f"ready_margin_{case}_us", (ready - settled) * 1e6)
+        show(f"t_ready_{case}_us", (ready - begin) * 1e6)
+        started[case] = at_point and ready >= settled
+        print(f"case_{case} = {int(started[case])}")
+
+    show("cases_started", int(started["pd"]) + int(started["vdd_fast"] and started["vdd_slow"]))
+    show("dvdd_last_started", int(started["dvdd_last"]))
+    show("low_current_started", int(started["low_current"]))
+    show("o1_min_V", lowest_o1)
 
 
 if __name__ == "__main__":
@@ -183,7 +204,7 @@ if __name__ == "__main__":
         elif command == "loopstep":
             loopstep(float(arguments[0]))
         elif command == "startup":
-            startup(arguments[0].split(","), [float(word) for word in arguments[1].split(",")])
+            startup(arguments[0].split(","))
         else:
             raise MeasureError(f"no figures for {command!r}")
     except (MeasureError, ValueError, IndexError, OSError, KeyError) as error:

@@ -1,14 +1,77 @@
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from attempt import SimulationError, deck_lines, report, run_until_complete, setting
+from meas import MeasureError, read_waves
 
-CASES = (1, 2, 3)
-STARTED_BY = 300e-6
+# name, deck case, VDD ramp time, stop time
+CASES = (
+    ("pd", 1, 10e-6, 870e-6),
+    ("vdd_fast", 2, 10e-6, 900e-6),
+    ("vdd_slow", 2, 1e-3, 1.95e-3),
+    ("dvdd_last", 3, 10e-6, 900e-6),
+    ("low_current", 4, 10e-6, 300e-6),
+)
+LOW_CURRENT = 0.5e-6
+HOLD_UNTIL = 45e-6
+
+
+def low_current_gate(folder):
+    """GATE at which one 5 uA mirror unit gives a tenth of its current: the core's low-current point."""
+    deck = [
+        "* low-current point of the core mirror",
+        f".include {setting('HEADER')}",
+        f"VDD VDD 0 {setting('VDD')}",
+        "VG G 0 0",
+        "VD D 0 0.65",
+        "XMA D G VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u",
+        ".control",
+        f"dc VG {float(setting('VDD')) - 1.6:.4g} {setting('VDD')} 1m",
+        "wrdata gate_sweep.txt i(VD)",
+        ".endc",
+        ".end",
+    ]
+    run_until_complete(folder, "gate_sweep", lambda: deck)
+    data = np.loadtxt(folder / "gate_sweep.txt")
+    gate, current = data[:, 0], np.abs(data[:, 1])
+    if not (current.max() > LOW_CURRENT > current.min()):
+        raise MeasureError(f"the mirror unit never carries {LOW_CURRENT * 1e6:g} uA in the sweep")
+    order = np.argsort(current)
+    return float(np.interp(LOW_CURRENT, current[order], gate[order]))
+
+
+def hold_lines(gate):
+    """GATE held through a switch until HOLD_UNTIL, then let go."""
+    return [
+        f"VHOLD GATEHOLD 0 {gate:.6g}",
+        f"VHOLDON HOLDON 0 pwl(0 1 {HOLD_UNTIL:g} 1 {HOLD_UNTIL + 10e-9:g} 0)",
+        "SHOLD xdut.xanalog.gate GATEHOLD HOLDON 0 gatehold",
+        ".model gatehold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+    ]
+
+
+def run_case(folder, cosim, name, case, ramp, stop, extra):
+    here = folder / name
+    here.mkdir(exist_ok=True)
+
+    def deck():
+        lines = deck_lines(ROOT / "benches" / "startup.sp", f"case={case} tramp={ramp:g}")
+        lines = [f".include {cosim}" if line.endswith("/seq_cosim.inc") else line for line in lines]
+        lines = [f"tran 0.2u {stop:g}" if line.strip() == "tran 0.2u 900u" else line for line in lines]
+        return lines[:-1] + extra + lines[-1:]
+
+    attempt = run_until_complete(here, "startup", deck)
+    shutil.copy(here / "startup.txt", folder / f"startup_{name}.txt")
+    shutil.copy(here / "startup_logic.txt", folder / f"startup_{name}_logic.txt")
+    return attempt
 
 
 def main():
@@ -20,22 +83,29 @@ def main():
     if "$ROOT/build/seq/seq_cosim.vvp" not in text:
         sys.exit("startup: benches/seq_cosim.inc no longer names $ROOT/build/seq/seq_cosim.vvp")
     cosim = folder / "seq_cosim.inc"
-    cosim.write_text(text.replace("$ROOT/build/seq/", "./"))
+    cosim.write_text(text.replace("$ROOT/build/seq/", "../"))
 
-    for case in CASES:
-        def deck():
-            lines = deck_lines(ROOT / "benches" / "startup.sp", f"case={case}")
-            return [f".include {cosim}" if line.endswith("/seq_cosim.inc") else line for line in lines]
+    try:
+        gate = low_current_gate(folder)
+    except (SimulationError, MeasureError, OSError, ValueError) as error:
+        sys.exit(f"startup: {error}")
+    print(f"gate_hold_V = {gate:.6g}")
 
-        try:
-            attempt = run_until_complete(folder, f"startup_{case}", deck)
-        except SimulationError as error:
-            sys.exit(f"startup: {error}")
-        print(f"attempts_{case} = {attempt}")
-        (folder / "startup.txt").rename(folder / f"startup_{case}.txt")
-        (folder / "startup_logic.txt").rename(folder / f"startup_{case}_logic.txt")
+    # each case in its own folder and ngspice process, all at once
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        runs = {name: pool.submit(run_case, folder, cosim, name, case, ramp, stop,
+                                  hold_lines(gate) if name == "low_current" else [])
+                for name, case, ramp, stop in CASES}
+        failed = []
+        for name, run in runs.items():
+            try:
+                print(f"attempts_{name} = {run.result()}")
+            except SimulationError as error:
+                failed.append(f"{name}: {error}")
+    if failed:
+        sys.exit("startup: " + "; ".join(failed))
 
-    report(folder, ["startup", ",".join(map(str, CASES)), ",".join(f"{STARTED_BY:g}" for _ in CASES)])
+    report(folder, ["startup", ",".join(name for name, *_ in CASES)])
 
 
 if __name__ == "__main__":

@@ -1,17 +1,18 @@
-start-up of the self-biased core: PD falling, VDD ramping with PD low, DVDD ramping last with PD low
+start-up of the whole macro: PD falling, VDD ramping with PD low, DVDD rising last, the core held at low current
 .include ../analog/thermo_top.spice
 .include seq_cosim.inc
 .include trim_static.inc
-.param vdd=3.3 dvdd=1.2 code=16 case=1
+.param vdd=3.3 dvdd=1.2 code=16 case=1 tramp=10u
 
-* case 1 wakes from PD with both supplies up, case 2 ramps VDD in 10 us and case 3 ramps DVDD in 10 us
-VVDD VDDS 0 pwl(0 {case==2 ? 0 : vdd} 5u {case==2 ? 0 : vdd} 15u {vdd})
+* case 1 wakes from PD with both supplies up, case 2 ramps VDD over tramp with PD low, case 3 ramps DVDD
+* in 10 us with VDD up and PD low, case 4 wakes from PD with GATE held at the core's low-current point
+VVDD VDDS 0 pwl(0 {case==2 ? 0 : vdd} 5u {case==2 ? 0 : vdd} {5u+tramp} {vdd})
 RVDD VDDS VDD 1
 XCVDD VDD 0 cap_cmim w=260u l=260u
 VDVDD DVDDS 0 pwl(0 {case==3 ? 0 : dvdd} 5u {case==3 ? 0 : dvdd} 15u {dvdd})
 RDVDD DVDDS DVDD 1
 XCDVDD DVDD 0 cap_cmim w=260u l=260u
-VPD PDS 0 pwl(0 {case==1 ? dvdd : 0} 5u {case==1 ? dvdd : 0} 5.005u 0)
+VPD PDS 0 pwl(0 {case==1 || case==4 ? dvdd : 0} 5u {case==1 || case==4 ? dvdd : 0} 5.005u 0)
 RPD PDS PD 1k
 VCLK CLKS 0 pulse(0 {dvdd} 1u 2.5n 2.5n {4u-2.5n} 8u)
 RCLK CLKS CLK 1k
@@ -23,9 +24,9 @@ XDUT VDD DVDD 0 CLK PD T0 T1 T2 T3 T4 VBG VTEMP READY thermo_top
 
 * one case a run, because the Icarus sequencer can't be restarted by reset
 .control
-save v(vbg) v(ready) v(vtemp)
-tran 0.2u 305u
-wrdata startup.txt v(vbg) v(ready) v(vtemp)
+save v(vbg) v(ready) v(vtemp) v(xdut.xanalog.xota.o1)
+tran 0.2u 900u
+wrdata startup.txt v(vbg) v(ready) v(vtemp) v(xdut.xanalog.xota.o1)
 eprint xdut.xseq.gated_clock_bit xdut.xseq.startup_bit xdut.xseq.ready_bit > startup_logic.txt
 .endc
 .end

@@ -24,7 +24,7 @@ VTL TL 0 0
 XCORE VA VB VBG VBE 0 bgr_core
 XBIAS VDD 0 GATE VA VB VBG VBE IB_OTA IB_VT PD_H PDB_H bgr_bias
 XOTA VDD 0 VB VA LOOP PH1 PH1B PH2 PH2B IB_OTA PD_H PDB_H chop_ota
-XLPF VDD 0 LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H sc_lpf
+XLPF VDD 0 LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H PDB_H sc_lpf
 XTRIM VBG VREF TL TL TL TL TH TH TH TH TH TL 0 trim_dac
 XCVBG VBG 0 cap_cmim w=25.8u l=25.8u
 

@@ -21,6 +21,7 @@ module seq #(
     logic sync_first;
     logic sync_second;
     logic [WIDTH-1:0] count;
+    logic start_window;
 
     // pin clock gate
     // The gate is the only cell on CLK, so no flop sees an edge while PD is high.
@@ -46,16 +47,20 @@ module seq #(
         end
 
     // period count and registered outputs
-    // The count stops once READY is set, so SU_EN and READY hold until the next reset.
+    // The count stops once READY is set, so the window and READY hold until the next reset.
     always_ff @(posedge CLK_G or negedge sync_second)
         if (!sync_second) begin
             count <= '0;
-            SU_EN <= 1'b0;
+            start_window <= 1'b1;
             READY <= 1'b0;
         end else if (!READY) begin
             count <= count + 1'b1;
-            SU_EN <= count < WIDTH'(N_SU);
+            start_window <= count < WIDTH'(N_SU);
             READY <= count == WIDTH'(N_READY - 1);
         end
+
+    // start-up window
+    // The window is open through reset, so the filter's bypass closes as soon as PD falls.
+    assign SU_EN = start_window && !PD;
 
 endmodule

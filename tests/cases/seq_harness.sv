@@ -80,7 +80,7 @@ module seq_harness #(
         logic expected_su;
         logic expected_ready;
 
-        expected_su = !reset && edges >= 3 && edges <= N_SU + 2;
+        expected_su = PD === 1'b0 && edges <= N_SU + 2;
         expected_ready = !reset && edges >= N_READY + 2;
 
         // Icarus 13 reports known concatenations as unknown in $isunknown

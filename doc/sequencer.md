@@ -15,7 +15,7 @@ edited by hand.
 | PD | input | power-down, active high |
 | VDD_OK | input | VDD present, read on DVDD; low while VDD is absent or DVDD has just come up |
 | CLK_G | output | gated clock; clocks every flop and leaves the block as the chopper clock |
-| SU_EN | output | start-up enable, registered |
+| SU_EN | output | start-up window: a register gated by PD, high from PD falling until N_SU periods after the reset release |
 | READY | output | sequence complete, registered |
 
 The SPICE subcircuit is `.subckt seq CLK PD VDD_OK CLK_G SU_EN READY DVDD VSS`.
@@ -37,7 +37,8 @@ CLK is low, CLK_G never carries a shortened pulse when PD changes.
 
 The block is reset asynchronously whenever PD is high or VDD_OK is low. The reset is released
 through a two-flop synchroniser clocked by CLK_G, which in turn resets the count and both outputs.
-SU_EN and READY are low during reset.
+READY is low during reset. The start-up window register is set during reset, and SU_EN is that register gated by
+the inverse of PD, so the filter's bypass closes the moment PD falls and stays closed while VDD_OK is low.
 
 Counting the rising edges of CLK_G from the moment the reset is removed, the first edge sets the
 first synchroniser flop and the second edge releases the count. The outputs then follow this
@@ -45,7 +46,7 @@ sequence:
 
 | rising edge of CLK_G | event |
 |---|---|
-| 3 | SU_EN rises |
+| before the first | SU_EN is high, from PD falling |
 | N_SU + 3 | SU_EN falls, after exactly N_SU periods |
 | N_READY + 2 | READY rises and holds until the next reset |
 
@@ -64,11 +65,11 @@ on a pin, any unconnected or undriven input and any cell missing from the kit.
 
 | figure | value |
 |---|---|
-| cells | 37 |
+| cells | 36 |
 | flops (sg13g2_dfrbpq_1) | 11 |
 | clock gates (sg13g2_lgcp_1) | 1 |
 | tie cells (sg13g2_tiehi) | 1 |
-| area | 812.9 um2 |
+| area | 818.3 um2 |
 
 ## Co-simulation view
 
