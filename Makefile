@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 LAYOUT_GDS = build/layout/bgr_core.gds build/layout/chop_ota.gds
 CORE_NETLIST = build/layout/bgr_core.spice
 
-.PHONY: all deps seq cosim layout pictures whole test transfer clean
+.PHONY: all deps seq cosim layout pictures whole test transfer crossings clean
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
@@ -53,6 +53,10 @@ CONFIGS = $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CON
 test: deps seq cosim layout
 	python3 -m pytest -q tests
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# the crossings that the corners miss, outside CI (doc/crossings.md)
+crossings: deps seq layout
+	./crossings/run.sh
 
 transfer: deps seq
 	mkdir -p build

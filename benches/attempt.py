@@ -56,18 +56,10 @@ def run_until_complete(folder, name, deck_for):
     raise SimulationError(f"{name} stalled in all {len(ATTEMPTS)} attempts; see {folder}")
 
 
-def swept(deck):
-    """Parameters of the deck's own .param lines that the row sets, such as duty from an at table."""
-    names = re.findall(r"(?im)^\.param\s+(.*)$", deck.read_text())
-    declared = [word.split("=")[0].strip() for line in names for word in line.split() if "=" in word]
-    return " ".join(f"{name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in declared
-                    if name not in ("vdd", "dvdd") and f"SIGNOFF_{name.upper()}" in os.environ)
-
-
 def deck_lines(deck, parameters=""):
     """The deck with the corner's header and cells, and the corner's supplies and any parameters last."""
     text = [line for line in body(deck) if line.strip().lower() != ".end"]
-    corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')} {swept(deck)} {parameters}".rstrip()
+    corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')} {parameters}".rstrip()
     return [f"* {deck.stem}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}", *text, corner, ".end"]
 
 

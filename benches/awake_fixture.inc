@@ -17,6 +17,6 @@ XDUT VDD DVDD 0 CLK_G SU_EN PD T0 T1 T2 T3 T4 VBG VTEMP thermo_analog
 .nodeset v(xdut.pd_h)=0 v(xdut.pdb_h)={vdd} v(xdut.su_h)={vdd} v(xdut.sub_h)=0 v(xdut.ph1)={vdd} v(xdut.ph1b)=0
 + v(xdut.ph2)=0 v(xdut.ph2b)={vdd} v(xdut.gate)={vdd-1.3} v(xdut.loop)={vdd-1.3} v(xdut.va)=0.7 v(xdut.vb)=0.7
 + v(xdut.vbe)=0.7 v(vbg)=1.07 v(vtemp)=1.2
-* GATE, the amplifier output and the detector are held at the awake point for the operating point, because
-* from the nodeset alone Newton can land on the start-up state with GATE near VDD.
-.ic v(xdut.gate)={vdd-1.3} v(xdut.loop)={vdd-1.3} v(xdut.xbias.sense)={vdd}
+* The detector is held off for the operating point, because from the nodeset alone Newton can land on
+* the start-up state with GATE near VDD and the injection on.
+.ic v(xdut.xbias.sense)={vdd}

@@ -33,8 +33,7 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - binding rows
      - The output chopper commutates the mirror load (each NMOS is the diode in one phase); the Miller stage
        follows demodulation.
-     - ``offset`` at slow over 30 seeds, with the unchopped figure beside it: -0.356 mV, missed and listed
-       (``doc/loop_offset_attempts.md``).
+     - ``offset`` at slow over 30 seeds, with the unchopped figure beside it (``doc/loop_offset_attempts.md``).
    * - R4
      - The trim string loads VBG and drifts it against R2.
      - binding row
@@ -49,8 +48,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - With PD low, a VDD ramp leaves the sequencer unreset and READY early.
      - function
      - The sequencer is reset while VDD_OK is low; the start-up detector acts whenever the macro is awake.
-     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` case 2, a 10 us VDD ramp with PD
-       low, at every corner.
+     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` VDD ramps of 10 us and 1 ms with
+       PD low, at every corner.
    * - R7
      - The level shifter does not flip at ss, -40 C, 1.08 V in, 3.6 V out.
      - function
@@ -83,27 +82,73 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - ``whole`` and ``startup`` at every corner.
    * - R12
      - After PD falls the core settles first in a low-current state, VBG near one VBE, because the loop
-       amplifier's bias collapses with the core and the start-up detector lets go below that state.
+       amplifier's bias collapses with the core and the start-up detector lets go below that state; the
+       first samples kick the Miller node O1 to -0.89 V.
      - function
-     - Not fixed yet. The wake still completes (``whole`` settles VTEMP within 676 us at every corner), but
-       only after the start-up window has closed.
-     - ``startup`` at every corner, 1 of 3 cases started, missed and listed; ``whole`` prints the lowest VBG
-       and the lowest O1 (-0.889 V at typ, schematic, ``.ci/run`` of bf975da), with no row on them yet.
+     - A floor reference (resistor from VDD) gives the loop amplifier 0.5 uA beside its 0.7 uA copy of the
+       core; the detector compares a copy of the core's current with a sink from that reference and injects
+       into VA below about 40 %; SU_EN is high from PD falling; the amplifier output, GATE and the held
+       sample all rest at VDD under PD (``failure_low_current_state.md``).
+     - Project rows ``wake_o1_floor`` (``whole``, O1 above -0.3 V at every corner) and ``startup_low_current``
+       (GATE held where a mirror unit gives a tenth of its current, then let go) at every corner.
+   * - R13
+     - The unchopped VTEMP stage has about 7.8 mV of input sigma, 6.7 C at VTEMP.
+     - temp_error, function
+     - Pair and load raised to series units of a few hundred um2 at the same W/L (``vtemp_stage.md``).
+     - ``trim27`` over 30 seeds at typical as project rows on the code and the error after trim, with the
+       untrimmed spread printed beside them.
+   * - R14
+     - The chopped residual is about 1 % of a +-20 mV raw offset and misses the loop offset row.
+     - binding row
+     - Third attempt: pair and load at sixteen times the area in series units, raw offset about +-6 mV
+       3 sigma; diagnostic runs on the worst seed point at the sample-and-hold's charge
+       (``loop_offset_attempts.md``).
+     - ``offset`` at slow over 30 seeds.
+   * - R15
+     - The start-up row can't fail its named case and never sees READY.
+     - start-up row
+     - ``cases_started`` counts PD falling and the VDD ramp, which must start both as a 10 us and as a 1 ms
+       ramp; every named case runs to READY, which must follow VTEMP's settling within 1.4 mV; DVDD last
+       is its own row.
+     - ``startup`` at every corner; project row ``startup_dvdd_last``.
+   * - R16
+     - The chopped residual follows the CLK duty as Vos x (2D - 1), and no duty range is stated.
+     - binding row at a real clock
+     - The CLK duty range is stated as 49 to 51 %, from by-hand runs on the worst seed
+       (``loop_offset_attempts.md``).
+     - No bench in CI yet; listed in ``signoff/pending`` as ``clk_duty``.
+   * - R17
+     - The CLK_G PWL of the settled fixtures repeats every 8.0025 us with a 2.5 ns glitch.
+     - settled figures
+     - The repeated segment ends at 9 us.
+     - Read in ``benches/awake_fixture.inc`` and ``benches/analog_fixture_blocks.inc``.
+   * - R18
+     - Devices 20 to 60 um long rely on the model card far outside the kit's lengths.
+     - K and timing
+     - bgr_bias's 40 um sink is seven 8 um series units and its 40 um pull-up is gone; downshift's XM4, XM9
+       and XM12 are 10 um series units (``failure_crossing_downshift_stall.md`` for the stall this brought).
+     - ``loopstep`` and ``downshift`` at every corner.
+   * - R19
+     - Comments disagree with their devices (Miller capacitor, injected charge, pull-up current).
+     - misleading reasons
+     - Comments rewritten beside each changed device.
+     - Read in the netlists.
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function
      - ``downshift`` holds VDD_OK low until DVDD is above about 0.9 V and for 5 us more.
-     - ``downshift`` row ``downshift_cases``; ``startup`` case 3 at every corner.
+     - ``downshift`` row ``downshift_cases``; project row ``startup_dvdd_last`` at every corner.
    * - S2
      - The chopped offset follows the CLK duty cycle, which nothing bounds.
      - binding row
-     - Not fixed. The residual is Vos x (2D - 1); the offset row is run at 50 % duty only.
+     - See R16: the stated range is 49 to 51 %.
      - Listed in ``signoff/pending``.
    * - S3
      - Temperature error and ripple are judged on schematics.
      - binding rows
-     - No layout exists yet; both rows stay listed until the extracted core runs in the whole circuit.
-     - Listed in ``signoff/pending``.
+     - bgr_core and chop_ota are drawn (``layout.md``) and every bench runs them extracted, capacitance only.
+     - Every bench of ``signoff/thermo.toml``; ``signoff/bgr_core.toml`` and ``signoff/chop_ota.toml`` for DRC
+       and LVS.
    * - S4
      - Tap mismatch leaves under 1 % of margin on the trim step.
      - binding row

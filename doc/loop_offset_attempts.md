@@ -8,6 +8,7 @@ the ``offset`` bench over the row's 30 seeds, on the schematic.
 | 1 | pair 1/10 um at 0.25 uA a side, 5.4 pF Miller capacitor | -0.356 to 0.238 mV | -20.9 to 20.3 mV | full ``signoff run`` |
 | 2 | pair 2/10 um at 0.5 uA a side, 10.8 pF Miller capacitor | -0.360 to 0.229 mV | -18.7 to 17.3 mV | ``signoff sim signoff/thermo.toml offset --corner slow`` |
 | bench | attempt 1's amplifier, bench supplies through 1 ohm with 100 pF of decoupling | -0.220 to 0.126 mV | -19.1 to 20.5 mV | ``signoff sim signoff/thermo.toml offset --corner slow`` |
+| 3 | pair 4/40 um and load 4/32 um a side, four series units each, at 0.25 uA a side; floor bias and new start-up in bgr_bias | -0.069 to 0.001 mV (28 seeds) | -6.15 to 5.82 mV (28 seeds) | ``signoff sim signoff/thermo.toml offset --corner slow -j 3`` |
 
 In attempt 1 the chopped residual of each seed was about 1 % of its unchopped offset, with either sign. That
 points at charge moved at each chop, for example the mirror's shared gate node jumping between the two load
@@ -30,3 +31,36 @@ change of this kind could take away, and the mechanism is still not known.
 | 14 | -0.153 | -10.60 |
 | 19 | -0.133 | 10.81 |
 | 8 | -0.112 | 10.08 |
+
+Attempt 3 cut the raw offset by area: each side of the pair and of the load is four series units with
+sixteen times the area of the first amplifier's device at the same W/L. The unchopped spread fell from
++-20 to about +-6 mV (3 sigma), and the chopped one to -0.069 to 0.001 mV, so the row is met with 0.23 mV
+to spare. In that run seeds 8 and 10 gave no figure, because their operating point landed on the start-up
+state (GATE near VDD, the detector injecting) and the run then stalled; holding the detector off for the
+operating point (``.ic`` on SENSE in the fixtures) gave seed 8 the awake point and a complete run. The
+figures above are from the 28 seeds that completed, on the schematic.
+
+The three diagnostic runs were made on the worst seed of attempt 3 (seed 18: chopped -0.056 mV, unchopped
+4.19 mV), by hand in scratch copies of its run folder with the same mismatch draw, on the schematic:
+
+| case | chopped, mV |
+|---|---|
+| as built | -0.056 |
+| bypass kept closed (no sample-and-hold, loop in continuous time) | -0.025 |
+| phases from ideal 50 % sources with 8 ns of non-overlap, clkgen disconnected | -0.051 |
+| hold capacitor halved (56.6 um square) | -0.096 |
+
+The real phases contribute almost nothing. Halving the hold capacitor nearly doubles the residual, and
+removing the sample-and-hold halves it, so most of the residual is charge that the sample-and-hold moves
+each period (switch injection and charge sharing into C1), against a hold capacitor that sets how much
+each charge packet moves GATE. The residual is still settling at the end of the 201 us run (its period
+averages pass -0.086 mV at 140 us and reach -0.049 mV at 200 us on seed 18), so the figure is a little
+pessimistic.
+
+The residual also follows the CLK duty D as Vos x (2D - 1). On seed 18 at slow, moving the duty from 50 to
+48 % moved the chopped figure from -0.056 to -0.240 mV, which is 4.19 mV x (-0.04) within 0.01 mV; the run
+at 52 % stalled at 9 us in ngspice and gave no figure. With the 3 sigma unchopped offset of 6.2 mV, a duty
+of 48 % would leave about -0.3 mV, at the limit, so the macro is specified for a CLK duty of 49 to 51 %,
+where the same arithmetic leaves about 0.15 mV. These are by-hand runs in scratch copies of seed 18's run
+folder on the schematic; no bench in CI runs the offset away from 50 % duty yet, and the item is listed in
+``signoff/pending``.
