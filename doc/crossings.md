@@ -49,7 +49,9 @@ ten minutes, most of it loopstep.
 
 All figures are from the schematic (ngspice 45, the kit's corner models, no wire loads), from one
 run of `./crossings/run.sh` with the stacked `analog/downshift.spice`. It exited 1: every row was met
-except `downshift_cases` at hot_low_supply.
+except `downshift_cases` at hot_low_supply. The downshift rows were then run again with the mended
+detector, by `BENCHES=downshift ./crossings/run.sh`, which exited 0, and the downshift rows of the table give those figures.
+The other benches were not run again.
 
 | bench | figure | cold_high_supply | hot_low_supply | fast_wcs_passives | slow_bcs_passives |
 |---|---|---|---|---|---|
@@ -57,11 +59,13 @@ except `downshift_cases` at hot_low_supply.
 | lvlshift | delay_ns | 6.39 | 8.77 | 6.42 | 8.19 |
 | lvlshift | duty_error_ns | 4.91 | 7.87 | 5.5 | 6.76 |
 | lvlshift | i_static_na | 0.083 | 0.153 | 0.226 | 0.062 |
-| downshift | cases_ok | 5 | **4** | 5 | 5 |
-| downshift | i_pd_na | 0.327 | 0.324 | 0.420 | 0.253 |
-| downshift | t_ok_us (after PD falls) | 4.03 | 5.86 | 5.45 | 4.16 |
+| downshift | cases_ok | 5 | 5 | 5 | 5 |
+| downshift | i_pd_na | 0.371 | 0.370 | 0.476 | 0.287 |
+| downshift | t_ok_us (after PD falls) | 3.95 | 6.79 | 5.73 | 4.35 |
 | downshift | VDD at OK, 1 ms VDD ramp | 2.083 V | 2.492 V | 2.492 V | 2.082 V |
-| downshift | DVDD 2 us before OK, 1 ms DVDD ramp | 1.027 V | **0.790 V** | 0.907 V | 0.928 V |
+| downshift | DVDD at the detector trip, 1 ms DVDD ramp | 0.983 V | 0.895 V | 0.937 V | 0.913 V |
+| downshift | DVDD 2 us before OK, 1 ms DVDD ramp | 0.993 V | 0.921 V | 0.958 V | 0.923 V |
+| downshift | current with PD low | 2.08 uA | 5.30 uA | 4.27 uA | 2.15 uA |
 | clkgen | nonoverlap_ns | 18.61 | 17.97 | 16.16 | 19.91 |
 | clkgen | edge_ns | 1.51 | 1.71 | 1.33 | 1.82 |
 | clkgen | i_pd_na | 12.3 | 8.2 | 15.7 | 5.8 |
@@ -78,13 +82,10 @@ Every loopstep run completed in its first attempt.
 
 ## downshift at hot_low_supply
 
-In the 1 ms DVDD ramp with VDD at 2.7 V, ff and 85 C, the DVDD detector (net dvdd_low) tripped at
-1785.2 us, with DVDD at 0.77 V instead of about 0.9 V, and OK rose 15.0 us later with DVDD at 0.79 V
-2 us before, under the bench's 0.85 V floor. The other four cases passed. The trip is set by the
-NMOS pair XM10 and XM11, gated by DVDD, against the PMOS pull-up XM9, whose gate is on VSS, so its
-drive follows VDD. The lowest VDD weakens the pull-up while ff and 85 C lower the NMOS threshold,
-and the trip falls below the floor. The unstacked version of the block (0.3/30 um XM9 in one device)
-missed the same case in the same way (DVDD 0.786 V before OK, trip at 1783.2 us, in a by-hand
-ngspice run of the bench deck with this corner's models in a scratch folder, not kept), so the stacks did not
-cause it. `failure_crossing_downshift_trip.md` has the case and the ways to mend it; no change has
-been made.
+Before the change, in the 1 ms DVDD ramp with VDD at 2.7 V, ff and 85 C, the DVDD detector (net
+dvdd_low) tripped at 1785.2 us, with DVDD at 0.77 V, and OK rose with DVDD at 0.79 V 2 us before,
+under the bench's 0.85 V floor. The detector's pull-up had its gate on VSS, so it followed VDD, and
+the lowest VDD with the strongest NMOS pulled the trip down. The pull-up now adds to it a copy of a
+reference current set by an NMOS on DVDD and 196 kohm of rhigh, which does not follow VDD. The trip is
+0.895 V there and 0.983 V at cold_high_supply. `failure_crossing_downshift_trip.md` gives the cause,
+the other pull-ups tried and the stall counts of the new block.

@@ -35,12 +35,18 @@ The load on IN, from the charge drawn through the 1 kohm source, is 10 to 11.6 f
 ## downshift
 
 Gives OK, a DVDD-level flag, high only when VDD is present, DVDD has been up for a while and PD is
-low. A PMOS with its gate on DVDD and its source on VDD, against a 0.3/20 um NMOS sink, trips when
-VDD is about 1 V above DVDD. A 0.6/2 um NMOS pair with its gates on DVDD, against a 0.3/30 um PMOS
-pull-up from VDD, trips near 0.9 V of DVDD and then releases a timer, a 0.3/60 um PMOS charging a
-24 x 24 um MIM capacitor into an inverter that trips high. A NAND on DVDD combines the three; its
-pull-downs are long so that inputs floating below 1 V while VDD is absent keep OK low. With PD
-high every branch is cut off and the timer is emptied, so releasing PD runs the timer again.
+low. A PMOS with its gate on DVDD and its source on VDD, against a sink of two 0.3/10 um NMOS in
+series, trips when VDD is about 1 V above DVDD. A 0.6/2 um NMOS pair with its gates on DVDD trips near
+0.95 V of DVDD against a pull-up from VDD. Between 41 and 81 % of that pull-up at the trip is a mirrored copy of the
+current that a matching NMOS, also gated by DVDD, drives into 196 kohm of rhigh. The copy grows more slowly than the
+pair's current, does not follow VDD and is larger when hot, so the trip stays within 0.88 to 1.01 V at
+the corners below and at the crossings of `crossings.md`. A keeper of three 0.3/10 um PMOS, gated by DVDD, holds the node high
+while DVDD is absent or PD has cut the reference. The trip then releases a timer, six 0.3/10 um PMOS in
+series charging a 24 x 24 um MIM capacitor into an inverter that trips high. A NAND on DVDD combines
+the three. Its pull-downs are long so that inputs floating below 1 V while VDD is absent keep OK low.
+With PD high every branch is cut off and the timer is emptied, so releasing PD runs the timer again.
+Every long device is a stack of units of at most 10 um, whose inner nodes are drawn as 4 um of
+diffusion because ngspice stalls more often with less (see `failure_crossing_downshift_trip.md`).
 
 | port | dir | domain | function |
 |---|---|---|---|
@@ -54,16 +60,18 @@ high every branch is cut off and the timer is emptied, so releasing PD runs the 
 DVDD ramps of 10 us and 1 ms with VDD up, and a PD pulse. A VDD case passes when OK stayed low
 before the ramp and rose only with VDD at 2.0 V or more. A DVDD case passes when OK rose at least
 2 us after the DVDD detector (net dvdd_low) tripped and with DVDD at 0.85 V or more 2 us before.
-The PD case passes when OK stayed low under PD and rose within 10 us of its release. Schematic:
+The PD case passes when OK stayed low under PD and rose within 10 us of its release. Schematic, from
+`signoff sim signoff/thermo.toml downshift --corner CORNER -j 1 --out build/signoff/dsfix_CORNER`:
 
-| corner | cases_ok | i_pd_na | t_ok_us | VDD at OK, 1 ms ramp | DVDD 2 us before OK, 1 ms ramp | current, PD low |
-|---|---|---|---|---|---|---|
-| typ (tt, 27 C, 3.3 / 1.2 V) | 5 | 0.00077 | 4.61 | 2.26 V | 0.93 V | 1.23 uA |
-| slow (ss, -40 C, 2.7 / 1.08 V) | 5 | 0.00015 | 5.08 | 2.06 V | 0.93 V | 0.81 uA |
-| fast (ff, 85 C, 3.6 / 1.32 V) | 5 | 0.087 | 4.54 | 2.47 V | 0.90 V | 1.48 uA |
+| corner | cases_ok | i_pd_na | t_ok_us | VDD at OK, 1 ms ramp | DVDD at the trip, 1 ms ramp | DVDD 2 us before OK, 1 ms ramp | current, PD low |
+|---|---|---|---|---|---|---|---|
+| typ (tt, 27 C, 3.3 / 1.2 V) | 5 | 0.348 | 4.79 | 2.29 V | 0.947 V | 0.961 V | 3.27 uA |
+| slow (ss, -40 C, 2.7 / 1.08 V) | 5 | 0.287 | 5.07 | 2.08 V | 0.881 V | 0.891 V | 1.60 uA |
+| fast (ff, 85 C, 3.6 / 1.32 V) | 5 | 0.476 | 4.98 | 2.49 V | 1.010 V | 1.039 V | 5.65 uA |
 
-In the 10 us DVDD ramp OK rose 4.8 us (typ), 5.2 us (slow) and 4.9 us (fast) after the DVDD
-detector tripped.
+In the 10 us DVDD ramp OK rose 4.9 us (typ), 5.2 us (slow) and 5.2 us (fast) after the DVDD
+detector tripped. The four crossings of `crossings.md` meet every row as well, with the trip between
+0.895 V (ff, 85 C, 2.7 V, 1.32 V) and 0.983 V (ss, -40 C, 3.6 V, 1.08 V).
 
 ## clkgen
 
