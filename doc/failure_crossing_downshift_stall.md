@@ -17,7 +17,7 @@ of typ, slow, fast and the four crossings, two such sets). Runs that stalled:
 | stacks, minimum inner diffusion | 16 of 56 | not run |
 | stacks, inner ends as the kit's own device ends (0.102p, 1.28u) | 9 of 56 | not run |
 | stacks, inner ends 1 um long (0.3p, 2.6u) | 3 of 56 | not run |
-| stacks, inner ends 4 um long (0.6p, 4.6u), as committed | 0 of 56 | 3 of 56 |
+| stacks, inner ends 2 um long (0.6p, 4.6u) | 0 of 56 | 3 of 56 |
 
 Stalls fall on the DVDD ramps and the VDD trip, as dvdd_low or vdd_sense switches. In a scratch copy
 of the kit's model cards, turning off impact ionisation in the hv PMOS card (swimpact = 0) removed
@@ -26,9 +26,8 @@ every stall of the minimum-diffusion stacks (0 of 56), and turning it off in the
 minimum-diffusion stacks, a step limit of 0.5 us in the bench did not help (12 of 56), and cshunt = 1e-15
 in the options left 1 of 56.
 
-Fix: the inner stack nodes are drawn as 4 um of diffusion, which adds under 1 fF a node and a few pA of
-power-down leakage (the stacks themselves add about 0.13 nA at typ). With it the bench runs to its end
-at typ, slow and fast (meeting its rows) and at the four crossings, and the pd bench runs at typ, slow
-and fast. It lowers the stall rate but does not remove it, so a deck change near the downshift (a
-whole-circuit or start-up bench) can still stall there. The whole and startup benches were not run with the
-stacks.
+Fix: the inner stack nodes were drawn as 2 um of diffusion, and later, with the DVDD trip's new pull-up,
+as 4 um (1.2p, 8.6u), which adds about 1 fF a node and a few pA of power-down leakage. The stall table of
+that version is in `failure_crossing_downshift_trip.md` (3 of 119 decks). It lowers the stall rate but
+does not remove it, so a deck change near the downshift can still stall there; the macro's benches retry a
+stalled run (`benches/attempt.py`).
