@@ -13,15 +13,29 @@ XMCL OUT PD_H VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.5
 
 * input pair
 * FB goes to the diode side, because the output stage inverts
-XM1 D1 FB TAIL VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ W/L of 0.25 keeps gm near 10 uS, so 1 pF sets a 1.5 MHz unity gain
-XM2 D2 VREF TAIL VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XM1A P1S1 FB TAIL VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ four 8/8 units in series: W/L of 0.25 keeps gm near 5.5 uS, 0.9 MHz with 1 pF, and 256 um2 give 0.6 mV of input sigma
+XM1B P1S2 FB P1S1 VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XM1C P1S3 FB P1S2 VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XM1D D1 FB P1S3 VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XM2A P2S1 VREF TAIL VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XM2B P2S2 VREF P2S1 VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XM2C P2S3 VREF P2S2 VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XM2D D2 VREF P2S3 VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
 * mirror load
-XM3 D1 D1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM4 D2 D1 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* The load has more area than the pair, because its threshold mismatch reaches the input multiplied by its gm over
+* the pair's, about 2.6.
+XM3A N3S1 D1 VSS VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u $ four 14/7 units in series: W/L of 0.5 on 392 um2 give 1.4 mV of input sigma
+XM3B N3S2 D1 N3S1 VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XM3C N3S3 D1 N3S2 VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XM3D D1 D1 N3S3 VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XM4A N4S1 D1 VSS VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XM4B N4S2 D1 N4S1 VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XM4C N4S3 D1 N4S2 VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u
+XM4D D2 D1 N4S3 VSS sg13_hv_nmos w=14u l=7u as=4.06p ad=4.06p ps=28.58u pd=28.58u
 
 * output stage
-XM6A OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ eight units at the load's density, so D2 rests near D1
+XM6A OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ eight units at the load's W/L of 0.5 and 2.5 uA each, so D2 rests within 30 mV of D1
 XM6B OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM6C OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XM6D OUT D2 VSS VSS sg13_hv_nmos w=2u l=4u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -58,5 +72,5 @@ XRF19 RF18 RF19 VSS rhigh w=1u l=73u
 XRF20 RF19 RF20 VSS rhigh w=1u l=73u
 XRF21 RF20 RF21 VSS rhigh w=1u l=73u
 XRF22 RF21 VTEMP VSS rhigh w=1u l=73u
-XCF FB VTEMP cap_cmim w=7u l=7u $ lead capacitor across Rf, the kit's smallest MIM
+XCF FB VTEMP cap_cmim w=10u l=10u $ lead capacitor across Rf, 0.15 pF against the pair's 1 pF at FB
 .ends vtemp_amp

@@ -89,6 +89,8 @@ def main():
 
     print(f"trim_code = {code}")
     print(f"step_mV = {step * 1e3:.6g}")
+    print(f"vtemp16_mV = {middle * 1e3:.6g}")
+    print(f"untrimmed_error_C = {(middle - vtemp27) / slope:.6g}")
     for temperature, error in errors.items():
         print(f"error_at_{int(temperature) + 40} = {error:.6g}")
     print(f"temp_error_C = {worst(list(errors.values())):.6g}")

@@ -197,13 +197,16 @@ def mos_terminals(drawing, pcell, x, y, w, l, left, gate, right):
     return ends + [(gate_x, y + w + 0.45, gate, "up")]
 
 
-def block_rows(drawing, rows, ports, right_nets):
+def block_rows(drawing, rows, ports, right_nets, local=None):
     """Rows of devices with a routing channel below each row and one above the top row.
 
     Sources, drains and ties go down into the channel below their row, gates up into the one above,
     so in every channel the gate tracks lie under the source and drain tracks and no two stubs cross.
     Stubs are Metal2, tracks Metal3, and nets that leave their channel reach Metal4 buses on the right.
+    A net named more than once in a row's tracks gets the extra tracks as shields. Nets in local get
+    their bus at the given x among the devices instead of on the right.
     """
+    local = local or {}
     # nets of each channel: from the row below (gates) first, then from the row above
     channels = [[] for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
@@ -219,7 +222,7 @@ def block_rows(drawing, rows, ports, right_nets):
         below = list(dict.fromkeys(net for side, net in channel if side == "below"))
         above = list(dict.fromkeys(net for side, net in channel if side == "above"))
         if k < len(rows) and "tracks" in rows[k]:
-            assert sorted(rows[k]["tracks"]) == sorted(above), rows[k]["tracks"]
+            assert set(rows[k]["tracks"]) == set(above), rows[k]["tracks"]
             above = rows[k]["tracks"]
         orders.append(below + above)
     spread = {}
@@ -227,15 +230,20 @@ def block_rows(drawing, rows, ports, right_nets):
         for net in order:
             spread.setdefault(net, set()).add(k)
     inner = [net for net in spread if len(spread[net]) > 1 and net not in ports and net not in right_nets]
-    global_nets = [net for net in ports if net not in right_nets] + inner + right_nets
+    global_nets = [net for net in ports if net not in right_nets] + inner + right_nets + list(local)
 
     # place channels and rows from the bottom up
     y = 0.0
     track_y = []
+    shields = []
     row_y = []
     for k, order in enumerate(orders):
         start = y + (1.0 if k == 0 else 1.3)
-        track_y.append({net: start + 0.9 * n for n, net in enumerate(order)})
+        track_y.append({})
+        for n, net in enumerate(order):
+            if net in track_y[k]:
+                shields.append((k, net, start + 0.9 * n))
+            track_y[k].setdefault(net, start + 0.9 * n)
         y = start + 0.9 * max(len(order) - 1, 0) + 1.0
         if k < len(rows):
             row_y.append(y)
@@ -255,6 +263,10 @@ def block_rows(drawing, rows, ports, right_nets):
     bus_x = {}
     for net in global_nets:
         low, high = spans[net]
+        if net in local:
+            bus_x[net] = local[net]
+            drawing.wire("Metal4", bus_x[net], low, bus_x[net], high, 0.4)
+            continue
         slot = next((c for c, used in enumerate(columns) if net in inner and
                      all(high + 1.0 < a or low - 1.0 > b for a, b in used)), None)
         if slot is None:
@@ -296,10 +308,13 @@ def block_rows(drawing, rows, ports, right_nets):
                 reach.setdefault((k, net), []).append(ex)
     for (k, net), xs in reach.items():
         ty = track_y[k][net]
-        end = bus_x[net] if net in bus_x else max(xs)
-        drawing.wire("Metal3", min(xs), ty, end, ty, 0.4)
+        ends = xs + [bus_x[net]] if net in local else [min(xs), bus_x.get(net, max(xs))]
+        drawing.wire("Metal3", min(ends), ty, max(ends), ty, 0.4)
         if net in bus_x:
             drawing.via(3, bus_x[net], ty)
+    for k, net, ty in shields:
+        drawing.wire("Metal3", min(reach[(k, net)]), ty, bus_x[net], ty, 0.4)
+        drawing.via(3, bus_x[net], ty)
     return bus_x, spans, top
 
 
@@ -307,25 +322,26 @@ def chop_ota():
     drawing = Drawing("chop_ota")
     p, n = "pmosHV", "nmosHV"
     rows = [
-        # switches, power-down clamps and the Miller stage; the tracks below mirror G1 and G2, INP and INN,
-        # D1 and D2 about VSS, so each of a pair sees the same neighbours over the long run to the buses
-        {"tracks": ["NG", "D1", "G1", "INP", "VSS", "INN", "G2", "D2", "O1", "OUT"],
-         "devices": [("tap", "ptap1", 0.0, "VSS"),
-                     ("mos", n, 2.0, 0.5, 0.5, "INP", "PH1", "G2"),
-                     ("mos", n, 4.0, 0.5, 0.5, "INN", "PH1", "G1"),
-                     ("mos", n, 6.0, 0.5, 0.5, "INP", "PH2", "G1"),
-                     ("mos", n, 8.0, 0.5, 0.5, "INN", "PH2", "G2"),
-                     ("mos", n, 10.0, 0.5, 0.5, "D1", "PH1", "NG"),
-                     ("mos", n, 12.0, 0.5, 0.5, "D2", "PH1", "O1"),
-                     ("mos", n, 14.0, 0.5, 0.5, "D2", "PH2", "NG"),
-                     ("mos", n, 16.0, 0.5, 0.5, "D1", "PH2", "O1"),
-                     ("mos", n, 18.0, 0.5, 0.5, "NG", "PD_H", "VSS"),
-                     ("mos", n, 20.0, 0.5, 0.5, "O1", "PD_H", "VSS"),
-                     ("mos", n, 23.0, 1.0, 8.0, "OUT", "O1", "VSS"),
-                     ("mos", n, 33.0, 1.0, 8.0, "OUT", "O1", "VSS"),
-                     ("tap", "ptap1", 43.5, "VSS")]},
+        # switches, power-down clamps and the Miller stage; the output switches sit under the drain buses
+        # and NG runs between two VSS shields
+        {"tracks": ["O1", "OUT", "VSS", "NG", "VSS", "INP", "G1", "G2", "INN", "D1", "D2"],
+         "devices": [("mos", n, 29.0, 1.0, 8.0, "OUT", "O1", "VSS"),
+                     ("mos", n, 39.0, 1.0, 8.0, "OUT", "O1", "VSS"),
+                     ("mos", n, 25.0, 0.5, 0.5, "VSS", "PD_H", "NG"),
+                     ("mos", n, 27.0, 0.5, 0.5, "O1", "PD_H", "VSS"),
+                     ("tap", "ptap1", 0.0, "VSS"),
+                     ("mos", n, 9.0, 0.5, 0.5, "O1", "PH2", "D1"),
+                     ("mos", n, 11.0, 0.5, 0.5, "NG", "PH1", "D1"),
+                     ("mos", n, 13.0, 0.5, 0.5, "D2", "PH2", "NG"),
+                     ("mos", n, 15.0, 0.5, 0.5, "D2", "PH1", "O1"),
+                     ("mos", n, 17.0, 0.5, 0.5, "INP", "PH1", "G2"),
+                     ("mos", n, 19.0, 0.5, 0.5, "INN", "PH1", "G1"),
+                     ("mos", n, 21.0, 0.5, 0.5, "INP", "PH2", "G1"),
+                     ("mos", n, 23.0, 0.5, 0.5, "INN", "PH2", "G2"),
+                     ("tap", "ptap1", 49.5, "VSS")]},
         # chopped load, common centroid: M4C M3C M3D M4D under M3A M4A M4B M3B
-        {"devices": [("tap", "ptap1", 0.0, "VSS"),
+        {"tracks": ["VSS", "M4S2", "M4S3", "M3S2", "M3S3"],
+         "devices": [("tap", "ptap1", 0.0, "VSS"),
                      ("mos", n, 2.0, 4.0, 8.0, "M4S2", "NG", "M4S3"),
                      ("mos", n, 12.0, 4.0, 8.0, "M3S2", "NG", "M3S3"),
                      ("tap", "ptap1", 22.0, "VSS"),
@@ -333,7 +349,7 @@ def chop_ota():
                      ("mos", n, 34.0, 4.0, 8.0, "M4S3", "NG", "VSS"),
                      ("tap", "ptap1", 44.5, "VSS")]},
         {"devices": [("tap", "ptap1", 0.0, "VSS"),
-                     ("mos", n, 2.0, 4.0, 8.0, "D1", "NG", "M3S1"),
+                     ("mos", n, 2.0, 4.0, 8.0, "M3S1", "NG", "D1"),
                      ("mos", n, 12.0, 4.0, 8.0, "D2", "NG", "M4S1"),
                      ("tap", "ptap1", 22.0, "VSS"),
                      ("mos", n, 24.0, 4.0, 8.0, "M4S1", "NG", "M4S2"),
@@ -350,7 +366,7 @@ def chop_ota():
                      ("tap", "ntap1", 54.5, "VDD")]},
         {"nwell": True,
          "devices": [("tap", "ntap1", 0.0, "VDD"),
-                     ("mos", p, 2.0, 4.0, 10.0, "D1", "G1", "M1S1"),
+                     ("mos", p, 2.0, 4.0, 10.0, "M1S1", "G1", "D1"),
                      ("mos", p, 14.5, 4.0, 10.0, "D2", "G2", "M2S1"),
                      ("tap", "ntap1", 27.0, "VDD"),
                      ("mos", p, 29.5, 4.0, 10.0, "M2S1", "G2", "M2S2"),
@@ -369,7 +385,9 @@ def chop_ota():
     ]
     # clock and power-down buses apart from the inputs, each input between two quiet buses
     ports = ["PH1B", "PH2B", "PH1", "PH2", "PD_H", "PDB_H", "VDD", "INP", "VSS", "INN", "IB", "OUT"]
-    bus_x, spans, top = block_rows(drawing, rows, ports, ["OUT", "O1"])
+    # Stand the drain buses among the devices, over the drain columns: the chopper recharges all of D1 and D2
+    # from NG to O1 at every edge, so their capacitance, not its balance, sets the loop's chopped offset.
+    bus_x, spans, top = block_rows(drawing, rows, ports, ["OUT", "O1"], {"D1": 10.53, "D2": 14.65})
 
     # Miller capacitor beside the buses: Metal5 plate on O1, TopMetal1 plate on OUT
     cap_x = bus_x["O1"] + 3.0

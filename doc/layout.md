@@ -65,46 +65,65 @@ tracks, so no two stubs cross.
 |---|---|
 | input pair rows (PMOS 4/10 um) | `M1A M2A - M2B M1B` over `M2C M1C - M1D M2D`, one shared NWell |
 | load rows (NMOS 4/8 um) | `M3A M4A - M4B M3B` over `M4C M3C - M3D M4D` |
-| switch row | `SI1 SI2 SI3 SI4 SO1 SO2 SO3 SO4 PD2 PD3`, identical 0.5/0.5 um units at 2 um pitch, then M6A, M6B |
+| switch row | `SO4 SO1 SO3 SO2 SI1 SI2 SI3 SI4 PD2 PD3`, identical 0.5/0.5 um units at 2 um pitch, then M6A, M6B |
 | bias row | `MB1 MT ML MB2` (diodes at the ends), then PD1, PD4 |
+| drain buses | D1 at x = 10.53 um, over the drains of M3A and M1A; D2 at x = 14.65 um, over the drains of M4A and M2A; Metal4, 0.4 um wide |
 | ties | ntap1 (1 x 1 um) at both ends of each PMOS row and in the middle (`-` above) of the pair rows; ptap1 at both ends of each NMOS row and in the middle of the load rows |
 | Miller capacitor | cap_cmim 60 x 60 um: Metal5 plate on O1, TopMetal1 plate on OUT |
-| size | 153.5 x 75.4 um, of which the capacitor takes 61.2 x 61.2 um; 11574 um2 is chop_ota.area_um2 of `signoff run signoff/chop_ota.toml` |
+| size | 150.3 x 76.3 um, of which the capacitor takes 61.2 x 61.2 um; 11468 um2 is chop_ota.area_um2 of `signoff run signoff/chop_ota.toml` |
 
 Each side of the pair and of the load is four series units in a two-row common centroid: each side
 has one unit in each of the four columns and two in each row, so both sides share one centroid.
 Sources, drains and gates are joined on tracks, which lets the series order ignore the placement.
-The tracks under the switch row are ordered `NG D1 G1 INP VSS INN G2 D2 O1 OUT`, so
-G1 and G2, INP and INN, D1 and D2 each see mirrored neighbours over their long run to the buses
-(O1 rests near NG). The clock and power-down buses stand together on the left, apart from INP and
-INN, each of which lies between two quiet buses. The capacitor is kept off the transistors, so no
-clock track runs under the O1 plate.
 
-| net pair | coupling (fF), extracted layout |
+The drains D1 and D2 do not go to the bus field. Each has its own short Metal4 bus standing among
+the devices, over the drain columns of its load and pair units, and the four output switches sit
+directly below the two buses, so no drain track is longer than 2.5 um. The output chopper
+recharges each drain from NG to O1 once a period, so the charge it moves grows with the drains'
+whole capacitance, balanced or not (`failure_chop_ota_drain_capacitance.md`). The switch channel is
+ordered `O1 OUT VSS NG VSS INP G1 G2 INN D1 D2` from the bottom: NG between two VSS shields, O1 and
+OUT away from the drains. The clock and power-down buses stand together on the left, apart from
+INP and INN, each of which lies between two quiet buses. The capacitor is kept off the transistors,
+so no clock track runs under the O1 plate.
+
+The couplings that the chopper swaps, in the extracted layout:
+
+| net pair | coupling (fF) |
 |---|---|
-| PH1 to INP, INN | 0.09, 0.09 |
-| PH1 to G1, G2 | 0.24, 0.31 |
-| PH2 to G1, G2 | 0.23, 0.24 |
-| G1 to D1, G2 to D2 | 9.58, 9.35 |
-| G1 to INP, G2 to INN | 6.77, 6.68 |
+| D1 to NG, D2 to NG | 1.12, 1.01 |
+| D1 to O1, D2 to O1 | 0.27, 0.19 |
+| D1 to G2, D2 to G1 | 0.22, 0.11 |
+| D1 to G1, D2 to G2 | 0.21, 0.29 |
+| D1 to D2 | 1.18 |
+| D1, D2, all wiring | 6.84, 6.51 |
+| PH1 to O1, PH2 to O1 | 0.18, 0.18 |
+| PH1 to NG, PH2 to NG | 0.26, 0.26 |
+| PH1 to D1, PH2 to D1 | 0.06, 0.13 |
+| PH1 to D2, PH2 to D2 | 0.12, 0.13 |
+| PH1 to G1, PH2 to G1 | 0.23, 0.24 |
+| PH1 to G2, PH2 to G2 | 0.23, 0.24 |
+| PH1B to O1, NG, G1, G2 | 0.17, 0.26, 0.26, 0.26 |
+| PH2B to O1, NG, G1, G2 | 0.16, 0.23, 0.22, 0.22 |
 
-These come from `signoff extract signoff/chop_ota.toml chop_ota` (the C lines of
-`build/extracted/chop_ota.spice`).
+PH1B and PH2B couple to neither drain. These come from
+`signoff extract signoff/chop_ota.toml chop_ota`: each figure is the sum of the C lines between the
+two nets in `build/extracted/chop_ota.spice`. Before this arrangement the drains ran to the bus field
+beside NG and O1 and carried 48.8 and 39.2 fF.
 
 | port | metal | x, y of label (um) |
 |---|---|---|
-| PH1B | Metal4 | 58.5, 73.8 |
-| PH2B | Metal4 | 60.1, 73.8 |
-| PH1 | Metal4 | 61.7, 73.8 |
-| PH2 | Metal4 | 63.3, 73.8 |
-| PD_H | Metal4 | 64.9, 73.8 |
-| PDB_H | Metal4 | 66.5, 73.8 |
-| VDD | Metal4 | 68.1, 73.8 |
-| INP | Metal4 | 69.7, 73.8 |
-| VSS | Metal4 | 71.3, 73.8 |
-| INN | Metal4 | 72.9, 73.8 |
-| IB | Metal4 | 74.5, 73.8 |
-| OUT | Metal4 | 87.3, 73.8 |
+| PH1B | Metal4 | 58.5, 74.7 |
+| PH2B | Metal4 | 60.1, 74.7 |
+| PH1 | Metal4 | 61.7, 74.7 |
+| PH2 | Metal4 | 63.3, 74.7 |
+| PD_H | Metal4 | 64.9, 74.7 |
+| PDB_H | Metal4 | 66.5, 74.7 |
+| VDD | Metal4 | 68.1, 74.7 |
+| INP | Metal4 | 69.7, 74.7 |
+| VSS | Metal4 | 71.3, 74.7 |
+| INN | Metal4 | 72.9, 74.7 |
+| IB | Metal4 | 74.5, 74.7 |
+| OUT | Metal4 | 84.1, 74.7 |
 
 PH1B and PH2B drive no device in the schematic; their buses are labelled and connect to nothing.
 
@@ -122,7 +141,7 @@ fast (ff, 3.6 V, 85 C, bcs), capacitance-only extraction, and one row on the blo
 |---|---|---|
 | drc (kit's KLayout deck, density and antennas not run) | no violation | no violation |
 | lvs (Magic and netgen) | 44 devices and 5 ports match | 35 devices and 12 ports match |
-| pex, wiring capacitance | 401.9 fF | 539.4 fF |
+| pex, wiring capacitance | 401.9 fF | 492.2 fF |
 | spec row | dvbe_ratio | open_loop_gain |
 | planted fault | bgr_core_npn_grid, caught by lvs | none |
 | verdict | SIGNOFF PASS | SIGNOFF PASS |
@@ -134,7 +153,16 @@ The rows, simulated on the extracted layout by the same runs (per corner with
 | row | bench | limit | typ | slow | fast |
 |---|---|---|---|---|---|
 | dvbe_ratio | `benches/bgr_core_dvbe.sp`: (VA - VBE) / (kT/q ln 8), 5 uA into Q1 and into Q4's eight devices | 0.99 to 1.05 | 1.0257 | 1.0158 | 1.0348 |
-| open_loop_gain (dB) | `benches/chop_ota_gain.sp`: INP to OUT at 1 Hz, phases held in PH1, IB 1 uA, inputs at 0.7 V, 1 pF load | at least 80 | 90.11 | 90.36 | 90.25 |
+| open_loop_gain (dB) | `benches/chop_ota_gain.sp`: INP to OUT at 1 Hz, phases held in PH1, IB 1 uA, inputs at 0.7 V, 1 pF load | at least 80 | 90.11 | 90.36 | 90.26 |
+
+The loop's chopped offset at typ without mismatch, with the extracted core and chop_ota in the
+whole loop and the other blocks as schematics:
+
+    signoff sim signoff/thermo.toml offset --corner typ --samples 0 -j 1 --out build/signoff/sym_offset
+
+gives -0.067 mV (offset_mv), against -0.362 mV with the drains routed to the bus field and
+-0.014 mV with chop_ota as a schematic. Only this one corner without mismatch was run on this
+layout, not the 30 seeds that the specification's limit names.
 
 One device too many or too few in Q4 moves dvbe_ratio by about 6% (ln 9/8 or ln 7/8 over ln 8),
 outside the window at every corner. The 80 dB keeps the static error between VA and VB under
