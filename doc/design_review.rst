@@ -94,9 +94,12 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R13
      - The unchopped VTEMP stage has about 7.8 mV of input sigma, 6.7 C at VTEMP.
      - temp_error, function
-     - Pair and load raised to series units of a few hundred um2 at the same W/L (``vtemp_stage.md``).
+     - Pair and load raised to series units of 256 and 392 um2 a side at the same W/L, 1.6 mV of input sigma
+       (``vtemp_stage.md``). The 30-seed run then showed a larger cause in the core: Q1 is one npn13G2
+       whose area the kit draws with 10 % sigma, 16.6 mV sigma at VBG (``failure_trim_seeds.md``); Q1 to Q3
+       from more emitter units is not done yet.
      - ``trim27`` over 30 seeds at typical as project rows on the code and the error after trim, with the
-       untrimmed spread printed beside them.
+       untrimmed spread printed beside them; both rows missed and listed.
    * - R14
      - The chopped residual is about 1 % of a +-20 mV raw offset and misses the loop offset row.
      - binding row

@@ -76,60 +76,64 @@ code against the typical transfer below.
 
 ## Results
 
-All figures are from the schematic, in the full `signoff run signoff/thermo.toml` that `.ci/run` made of
-commit bf975da on this machine; where a row holds at every corner, the worst corner is named.
+The figures below come from the bench run folders of the `.ci/run` of commit 21f11a0 in a fresh clone with an
+empty HOME, read at 23:05 while that run was still going (its whole-circuit, start-up and seeded trim runs had
+not ended, so no verdict and no `spec/table.md` exist for it). Every figure comes from a simulation with
+bgr_core and chop_ota extracted from `layout/core.py` (capacitance only) and every other block as its
+schematic. "Worst at" names the worst corner or seed.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
-| temperature error after trim at 27 C, -40 to 85 C | +-3.0 C | 1.24 C | typ (codes 17, 18, 15 at typ, slow, fast) | met |
-| sensitivity before trim | 13.58 to 14.42 mV/C | 13.98 to 14.05 mV/C | slow, fast | met |
-| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.220 to 0.126 mV | slow | met |
-| unchopped offset beside it | printed | -19.1 to 20.5 mV | slow | printed |
-| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 0.26 mV pp | typ, seed 14 | met |
-| wake-up, PD falling to VTEMP settled and READY high | 1.0 ms | 820 us | every corner (READY) | met |
-| READY after VTEMP has settled | 0 us | 144 us | slow | met |
-| active current | 300 uA | 105 uA | typ | met |
-| power-down current | 200 nA | 11.1 nA | fast | met |
+| temperature error after trim at 27 C, -40 to 85 C | +-3.0 C | 1.23 C | typ (codes 17, 18, 15 at typ, slow, fast) | met |
+| sensitivity before trim | 13.58 to 14.42 mV/C | 13.975 to 14.064 mV/C | slow, fast | met |
+| fresh typical fit against the committed transfer | +-0.1 C | -0.001 C | typ | met |
+| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.514 to 0.277 mV | slow, seven seeds preset in the start-up state | missed, pending |
+| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 21.1 mV pp (typ 0.145, fast 0.191) | slow, the same seeds | missed, pending |
+| active current | 300 uA | 105.9 uA | typ | met |
+| power-down current | 200 nA | 11.6 nA | fast | met |
 | outputs in power-down | 1 mV | 0.015 mV | fast | met |
-| bandgap loop step overshoot | 20 % | 2.1 % | fast | met |
-| VTEMP stage phase margin | 45 deg | 88.8 deg | fast | met |
-| start-up cases | 2 cases | 1 case | every corner | missed, pending |
-| function at typical, woken from PD at code 16 | +-3 C | 0.03 C | typ | met |
-| function at every corner | +-12 C | 2.01 C | fast | met |
+| bandgap loop step overshoot | 20 % | 7.9 % | fast | met |
+| VTEMP stage phase margin | 45 deg | 84.1 deg | fast | met |
 | trim step with tap mismatch, 30 seeds | 0.8 C | 0.790 C | typ | met |
 | trim span with tap mismatch, 30 seeds | 24 C | 24.30 C | typ | met |
 | level shifter at ss, -40 C, 1.08 V to 3.6 V | flips, 50 ns duty | flips, 4.9 ns | slow crossing | met |
 | level shifter at ff, 85 C, 1.32 V to 2.7 V | flips, 50 ns duty | flips, 7.9 ns | fast crossing | met |
 | chopper non-overlap | 10 ns | 13.4 ns | fast | met |
-| trim rows of the model, model agreement, logic bench and flow | | not built | | pending |
+| downshift cases, power-down current | 5 cases, 20 nA | 5 cases, 0.48 nA | fast | met |
+| trim code and error after trim over 30 seeds | 1 to 30, +-3 C | codes 0 to 31, -18.6 to 4.5 C | typ | missed, pending (Q1) |
+| model trim rows, model agreement, logic bench and flow | | not built | | pending |
 
-The whole-circuit bench wakes the macro from PD at code 16 and runs for 1.09 ms. Its figures at each corner
-follow, from the same runs.
+The wake and start-up figures come from single `signoff sim signoff/thermo.toml whole|startup --corner C`
+runs made before commit 21f11a0, with the extracted core but before chop_ota's drains were rewired (its
+chopped offset then was -0.36 mV at typ), and for `whole` before the downshift's DVDD trip was changed;
+`startup` at fast was run again after that change with the same result. PD falls at 5 us, and the VDD
+ramps start at 5 us.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| VTEMP settled within 1.4 mV after PD falls | 460 us | 676 us | 428 us |
+| VTEMP settled within 1.4 mV after PD falls | 324 us | 428 us | 260 us |
 | READY after PD falls | 820 us | 820 us | 820 us |
-| settled VTEMP | 1.1884 V | 0.2466 V | 2.0282 V |
-| settled VBG | 1.0689 V | 1.0688 V | 1.0675 V |
-| lowest VBG from 10 us after PD falls | 0.688 V | 0.751 V | 0.596 V |
-| lowest O1, the loop amplifier's Miller node | -0.889 V | -0.875 V | -0.743 V |
+| READY after VTEMP settled (row: at least 0) | 496 us | 392 us | 560 us |
+| lowest O1, the loop amplifier's Miller node (row: above -0.3 V) | -0.021 V | -0.020 V | -0.020 V |
+| settled VTEMP, code 16, and its error | 1.1671 V, -1.49 C | 0.2235 V, -1.89 C | 2.0074 V, 0.53 C |
+| start-up, PD falling: READY margin | 496 us | 392 us | 560 us |
+| start-up, 10 us VDD ramp: READY after the ramp starts, margin | 820, 600 us | 828, 568 us | 820, 624 us |
+| start-up, 1 ms VDD ramp: READY after the ramp starts, margin | 1508, 336 us | 1580, 368 us | 1508, 312 us |
+| start-up, DVDD last: READY, margin | 828, 504 us | 828, 392 us | 820, 560 us |
+| start-up from the low-current point (GATE held 40 us) | reached | reached | reached |
 
-The core sits in a low-current state (VBG near one VBE) for about 200 us after PD falls, longer at slow, and
-leaves it only after the start-up window has closed. The start-up bench looks for VBG at its operating point
-at 300 us, about 290 us after PD falls or the supplies are up, and finds it only in the VDD ramp case, so the
-start-up row is missed and listed. The lowest O1 is printed as found; no row holds it yet.
+The typical transfer (`benches/transfer.json`) is 14.034 mV/C through 1.1892 V at 27 C, from the tempco
+bench at typical (`make transfer` on commit 21f11a0's tree, extracted core).
 
-The typical transfer (`benches/transfer.json`) is 14.019 mV/C through 1.1942 V at 27 C, with a bow of
-0.46 C, from the tempco bench at typical.
-
-No layout exists yet, so nothing here is extracted. Rows not met stand in `signoff/pending` with their reason,
-and `signoff run` prints the full table. The wake benches (`whole`, `startup`) run the sequencer's gate-level
-netlist in Icarus through d_cosim, because the kit cells at transistor level stop ngspice at the reset
-release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the logic switch stay at
-transistor level, and the power-down bench keeps the kit cells too. The settled benches start from the wake
-preset. The macro's benches feed VDD and DVDD through 1 ohm with 100 pF of decoupling, and the level shifter,
-detector and clock generator benches through 1 to 10 ohm.
+Rows not met stand in `signoff/pending` with their reason and figure. The two seeded trim rows miss because
+Q1, one npn13G2 whose area the kit draws with 10 % sigma, moves VBG by about 16.6 mV sigma
+(`doc/failure_trim_seeds.md`); the fix, more emitter units in the core, is not made yet. The loop offset
+and ripple rows miss at slow only in seven seeds whose settled-bench operating point lands in the start-up
+state, from which the loop is still settling at the end of the 201 us run. The wake benches
+run the sequencer's gate-level netlist in Icarus through d_cosim, because the kit cells at transistor level
+stop ngspice at the reset release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the
+logic switch stay at transistor level, and the power-down bench keeps the kit cells too. The settled benches
+start from the wake preset. The macro's benches feed VDD and DVDD through 1 ohm with 100 pF of decoupling.
 
 ## Sign-off
 

@@ -1,8 +1,10 @@
 # Trim over seeds: the reference diode's mismatch
 
-With the VTEMP stage at 1.6 mV of input sigma, the 30-seed trim run at typical still missed both of its
-rows: several seeds needed a code outside 1 to 30, and several stayed outside +-3 C after trim at -40 or
-85 C. The untrimmed VTEMP at 27 C spread by about 10 C sigma, against the 1.4 C the stage alone gives.
+With the VTEMP stage at 1.6 mV of input sigma, the 30-seed trim run at typical (`signoff sim
+signoff/thermo.toml trim27 --corner typ -j 2 --out build/signoff/vtemp_trim27`, schematic blocks with the
+extracted core) still missed both of its rows: 7 of 30 seeds needed a code outside 1 to 30, and 12 of 30
+stayed outside +-3.0 C after trim at -40 or 85 C. The untrimmed VTEMP at 27 C spread by 9.95 C sigma, against
+the 1.4 C that the stage alone gives.
 
 The cause is the bandgap core's reference diode. Q1 is one npn13G2 emitter, and the kit's HBT card draws
 its area with a 10 % sigma, about 2.5 mV of VBE. VBG carries the difference VBE(Q1) - VBE(Q2) multiplied by

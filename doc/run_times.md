@@ -41,3 +41,12 @@ With the start-up bench mended, `.ci/run` on commit bf975da, in a fresh clone wi
 tests passed. This is over the 30-minute target. The 90 ripple runs and the six wake runs (three whole,
 three start-up of three cases each) are the largest costs.
 
+
+`.ci/run` on commit 21f11a0, in a fresh clone with an empty HOME, started at 22:10 and had not ended at
+23:15: the two drawn-block configurations and the tests had passed and every settled bench had ended, while
+`whole`, `startup` and the 30-seed `trim27` were still running, with a load of about 18 on 8 cores. The
+start-up bench runs its five cases as parallel ngspice processes, so each of its three corner runs, which
+signoff counts as one worker, kept five cores busy; with `whole` and `trim27` beside them the machine was
+oversubscribed about twofold. The 30-seed `trim27` alone took 80 minutes of wall time at two workers in a
+by-hand run. The 30-minute target is far off; the start-up cases should run one after another, or signoff
+should be given fewer workers beside them.
