@@ -106,7 +106,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Third attempt: pair and load at sixteen times the area in series units, raw offset about +-6 mV
        3 sigma; diagnostic runs on the worst seed point at the sample-and-hold's charge
        (``loop_offset_attempts.md``).
-     - ``offset`` at slow over 30 seeds.
+     - ``offset`` at slow over 30 seeds: missed in the .ci/run of 21f11a0 by seven seeds whose preset lands in
+       the start-up state, listed in ``signoff/pending``.
    * - R15
      - The start-up row can't fail its named case and never sees READY.
      - start-up row

@@ -64,3 +64,11 @@ of 48 % would leave about -0.3 mV, at the limit, so the macro is specified for a
 where the same arithmetic leaves about 0.15 mV. These are by-hand runs in scratch copies of seed 18's run
 folder on the schematic; no bench in CI runs the offset away from 50 % duty yet, and the item is listed in
 ``signoff/pending``.
+
+With the drawn amplifier in place the first layout gave -0.36 mV at typ with no mismatch, from the drains'
+wiring capacitance recharged at every chop (`failure_chop_ota_drain_capacitance.md`); with the drains wired
+short it gives -0.067 mV (`signoff sim signoff/thermo.toml offset --corner typ --samples 0`, extracted). In the
+`.ci/run` of 21f11a0 (extracted core) 23 of the 30 seeds at slow gave -0.12 to 0.04 mV, but in seeds 5, 16,
+19, 20, 21, 28 and 30 the operating point of the preset landed in the start-up state (VB - VA near -200 mV,
+SENSE low despite the fixture's `.ic`), and those seeds were still settling at 201 us, so the row reads
+-0.514 to 0.277 mV and is listed. The next step is a preset that can't land there, not the amplifier.
