@@ -3,56 +3,153 @@
 * at -40 C. Each device dissipates under 25 uW, so its rise is below 0.1 K.
 
 * reference diode
-XQ1 VA VA VSS VSS npn13G2 selft=0 $ unit emitter at 5 uA, the density every other device copies
+XQ1_1 VA VA VSS VSS npn13G2 selft=0 $ eight units, because the kit draws each device's area with 10 % sigma and VBG carries Q1's error about eight times
+XQ1_2 VA VA VSS VSS npn13G2 selft=0
+XQ1_3 VA VA VSS VSS npn13G2 selft=0
+XQ1_4 VA VA VSS VSS npn13G2 selft=0
+XQ1_5 VA VA VSS VSS npn13G2 selft=0
+XQ1_6 VA VA VSS VSS npn13G2 selft=0
+XQ1_7 VA VA VSS VSS npn13G2 selft=0
+XQ1_8 VA VA VSS VSS npn13G2 selft=0
 
 * eight-to-one branch
-XR1A VB R1N1 VSS rsil w=0.5u l=110u $ seven equal rsil units of about 1.53 kohm set R1 to VT ln8 over 5 uA
-XR1B R1N1 R1N2 VSS rsil w=0.5u l=110u
-XR1C R1N2 R1N3 VSS rsil w=0.5u l=110u
-XR1D R1N3 R1N4 VSS rsil w=0.5u l=110u
-XR1E R1N4 R1N5 VSS rsil w=0.5u l=110u
-XR1F R1N5 R1N6 VSS rsil w=0.5u l=110u
-XR1G R1N6 Q2C VSS rsil w=0.5u l=110u
-XQ2A Q2C Q2C VSS VSS npn13G2 selft=0 $ eight separate devices for the 1:8 ratio and a common-centroid array
-XQ2B Q2C Q2C VSS VSS npn13G2 selft=0
-XQ2C Q2C Q2C VSS VSS npn13G2 selft=0
-XQ2D Q2C Q2C VSS VSS npn13G2 selft=0
-XQ2E Q2C Q2C VSS VSS npn13G2 selft=0
-XQ2F Q2C Q2C VSS VSS npn13G2 selft=0
-XQ2G Q2C Q2C VSS VSS npn13G2 selft=0
-XQ2H Q2C Q2C VSS VSS npn13G2 selft=0
+XR1_1 VB R1N1 VSS rsil w=0.5u l=110u $ seven equal rsil units of about 1.53 kohm set R1 to VT ln8 over 5 uA
+XR1_2 R1N1 R1N2 VSS rsil w=0.5u l=110u
+XR1_3 R1N2 R1N3 VSS rsil w=0.5u l=110u
+XR1_4 R1N3 R1N4 VSS rsil w=0.5u l=110u
+XR1_5 R1N4 R1N5 VSS rsil w=0.5u l=110u
+XR1_6 R1N5 R1N6 VSS rsil w=0.5u l=110u
+XR1_7 R1N6 Q2C VSS rsil w=0.5u l=110u
+XQ2_1 Q2C Q2C VSS VSS npn13G2 selft=0 $ sixty-four units, eight times Q1, for the 1:8 density ratio
+XQ2_2 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_3 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_4 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_5 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_6 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_7 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_8 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_9 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_10 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_11 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_12 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_13 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_14 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_15 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_16 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_17 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_18 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_19 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_20 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_21 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_22 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_23 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_24 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_25 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_26 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_27 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_28 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_29 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_30 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_31 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_32 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_33 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_34 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_35 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_36 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_37 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_38 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_39 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_40 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_41 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_42 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_43 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_44 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_45 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_46 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_47 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_48 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_49 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_50 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_51 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_52 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_53 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_54 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_55 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_56 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_57 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_58 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_59 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_60 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_61 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_62 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_63 Q2C Q2C VSS VSS npn13G2 selft=0
+XQ2_64 Q2C Q2C VSS VSS npn13G2 selft=0
 
 * bandgap branch
-XR2A VBG R2N1 VSS rsil w=0.5u l=110u $ twelve units of the same rsil put VBG at its zero-tempco point with the trim string in place
-XR2B R2N1 R2N2 VSS rsil w=0.5u l=110u
-XR2C R2N2 R2N3 VSS rsil w=0.5u l=110u
-XR2D R2N3 R2N4 VSS rsil w=0.5u l=110u
-XR2E R2N4 R2N5 VSS rsil w=0.5u l=110u
-XR2F R2N5 R2N6 VSS rsil w=0.5u l=110u
-XR2G R2N6 R2N7 VSS rsil w=0.5u l=110u
-XR2H R2N7 R2N8 VSS rsil w=0.5u l=110u
-XR2I R2N8 R2N9 VSS rsil w=0.5u l=110u
-XR2J R2N9 R2N10 VSS rsil w=0.5u l=110u
-XR2K R2N10 R2N11 VSS rsil w=0.5u l=110u
-XR2L R2N11 Q3C VSS rsil w=0.5u l=110u
-XQ3A Q3C Q3C VSS VSS npn13G2 selft=0 $ four devices keep Q3 at the density of Q1 with four times the current
-XQ3B Q3C Q3C VSS VSS npn13G2 selft=0
-XQ3C Q3C Q3C VSS VSS npn13G2 selft=0
-XQ3D Q3C Q3C VSS VSS npn13G2 selft=0
+XR2_1 VBG R2N1 VSS rsil w=0.5u l=109u $ fourteen units a little shorter than R1's put VBG at its zero-tempco point for Q1's density
+XR2_2 R2N1 R2N2 VSS rsil w=0.5u l=109u
+XR2_3 R2N2 R2N3 VSS rsil w=0.5u l=109u
+XR2_4 R2N3 R2N4 VSS rsil w=0.5u l=109u
+XR2_5 R2N4 R2N5 VSS rsil w=0.5u l=109u
+XR2_6 R2N5 R2N6 VSS rsil w=0.5u l=109u
+XR2_7 R2N6 R2N7 VSS rsil w=0.5u l=109u
+XR2_8 R2N7 R2N8 VSS rsil w=0.5u l=109u
+XR2_9 R2N8 R2N9 VSS rsil w=0.5u l=109u
+XR2_10 R2N9 R2N10 VSS rsil w=0.5u l=109u
+XR2_11 R2N10 R2N11 VSS rsil w=0.5u l=109u
+XR2_12 R2N11 R2N12 VSS rsil w=0.5u l=109u
+XR2_13 R2N12 R2N13 VSS rsil w=0.5u l=109u
+XR2_14 R2N13 Q3C VSS rsil w=0.5u l=109u
+XQ3_1 Q3C Q3C VSS VSS npn13G2 selft=0 $ thirty-two units keep Q3 at the density of Q1 with four times the current
+XQ3_2 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_3 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_4 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_5 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_6 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_7 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_8 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_9 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_10 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_11 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_12 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_13 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_14 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_15 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_16 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_17 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_18 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_19 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_20 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_21 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_22 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_23 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_24 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_25 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_26 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_27 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_28 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_29 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_30 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_31 Q3C Q3C VSS VSS npn13G2 selft=0
+XQ3_32 Q3C Q3C VSS VSS npn13G2 selft=0
 
 * temperature diode
-XQ4A VBE VBE VSS VSS npn13G2 selft=0 $ eight devices keep Q4 near the density of Q1 at 30 uA, so its slope stays near -1.27 mV/K
-XQ4B VBE VBE VSS VSS npn13G2 selft=0
-XQ4C VBE VBE VSS VSS npn13G2 selft=0
-XQ4D VBE VBE VSS VSS npn13G2 selft=0
-XQ4E VBE VBE VSS VSS npn13G2 selft=0
-XQ4F VBE VBE VSS VSS npn13G2 selft=0
-XQ4G VBE VBE VSS VSS npn13G2 selft=0
-XQ4H VBE VBE VSS VSS npn13G2 selft=0
+XQ4_1 VBE VBE VSS VSS npn13G2 selft=0 $ eight units at 30 uA, the density the VTEMP stage's gain was set with
+XQ4_2 VBE VBE VSS VSS npn13G2 selft=0
+XQ4_3 VBE VBE VSS VSS npn13G2 selft=0
+XQ4_4 VBE VBE VSS VSS npn13G2 selft=0
+XQ4_5 VBE VBE VSS VSS npn13G2 selft=0
+XQ4_6 VBE VBE VSS VSS npn13G2 selft=0
+XQ4_7 VBE VBE VSS VSS npn13G2 selft=0
+XQ4_8 VBE VBE VSS VSS npn13G2 selft=0
 
 * array dummies
-XQD1 VSS VSS VSS VSS npn13G2 selft=0
-XQD2 VSS VSS VSS VSS npn13G2 selft=0
-XQD3 VSS VSS VSS VSS npn13G2 selft=0
-XQD4 VSS VSS VSS VSS npn13G2 selft=0
+XQD_1 VSS VSS VSS VSS npn13G2 selft=0
+XQD_2 VSS VSS VSS VSS npn13G2 selft=0
+XQD_3 VSS VSS VSS VSS npn13G2 selft=0
+XQD_4 VSS VSS VSS VSS npn13G2 selft=0
+XQD_5 VSS VSS VSS VSS npn13G2 selft=0
+XQD_6 VSS VSS VSS VSS npn13G2 selft=0
+XQD_7 VSS VSS VSS VSS npn13G2 selft=0
+XQD_8 VSS VSS VSS VSS npn13G2 selft=0
 .ends bgr_core

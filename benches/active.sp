@@ -5,6 +5,7 @@ current from VDD, awake and settled
 .param vdd=3.3 dvdd=1.2 code=16 tpreset=25u
 
 .control
+optran 1 1 1 100n 300u 0
 save i(vvdd)
 tran 0.2u 201u
 wrdata active.txt i(vvdd)

@@ -59,6 +59,8 @@ def run_until_complete(folder, name, deck_for):
 def deck_lines(deck, parameters=""):
     """The deck with the corner's header and cells, and the corner's supplies and any parameters last."""
     text = [line for line in body(deck) if line.strip().lower() != ".end"]
+    if "SIGNOFF_DUTY" in os.environ:
+        parameters = f"duty={os.environ['SIGNOFF_DUTY']} {parameters}"
     corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')} {parameters}".rstrip()
     return [f"* {deck.stem}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}", *text, corner, ".end"]
 

@@ -1,9 +1,9 @@
-bgr_core: delta-VBE between Q1 and the eight Q4 devices at 5 uA each
+bgr_core: delta-VBE between Q1 and Q4, both of eight devices, at 5 uA and 0.625 uA
 .include ../analog/bgr_core.spice
 
-* 5 uA into Q1 and 5 uA shared by Q4's eight devices: eight times the density ratio
+* 5 uA into Q1 and 0.625 uA into Q4, both of eight devices: eight times the density ratio
 IVA 0 VA 5u
-IVBE 0 VBE 5u
+IVBE 0 VBE 0.625u
 XDUT VA VB VBG VBE 0 bgr_core
 
 * kT/q ln 8 at the run's temperature, which the measured difference is divided by

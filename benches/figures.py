@@ -187,10 +187,13 @@ def startup(cases, begin=5e-6):
         started[case] = at_point and ready >= settled
         print(f"case_{case} = {int(started[case])}")
 
-    show("cases_started", int(started["pd"]) + int(started["vdd_fast"] and started["vdd_slow"]))
-    show("dvdd_last_started", int(started["dvdd_last"]))
-    show("low_current_started", int(started["low_current"]))
-    show("o1_min_V", lowest_o1)
+    if {"pd", "vdd_fast", "vdd_slow"} <= started.keys():
+        show("cases_started", int(started["pd"]) + int(started["vdd_fast"] and started["vdd_slow"]))
+    for case in ("dvdd_last", "low_current"):
+        if case in started:
+            show(f"{case}_started", int(started[case]))
+    if math.isfinite(lowest_o1):
+        show("o1_min_V", lowest_o1)
 
 
 if __name__ == "__main__":

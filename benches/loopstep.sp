@@ -15,6 +15,7 @@ VSTEP STEPS 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.5)
 RSTEP STEPS VB 10meg
 
 .control
+optran 1 1 1 100n 300u 0
 save v(vbg)
 tran 0.2u 281u
 wrdata loopstep.txt v(vbg)

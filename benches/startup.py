@@ -75,6 +75,11 @@ def run_case(folder, cosim, name, case, ramp, stop, extra):
 
 
 def main():
+    names = sys.argv[1:] or [name for name, *_ in CASES]
+    unknown = sorted(set(names) - {name for name, *_ in CASES})
+    if unknown:
+        sys.exit(f"startup: no case named {', '.join(unknown)}")
+    cases = [case for case in CASES if case[0] in names]
     folder = Path(setting("DIR"))
     # The compiled sequencer is copied beside the decks and named there without a path, because ngspice folds
     # the .model line to lower case and a project path with capitals is then not found.
@@ -85,17 +90,20 @@ def main():
     cosim = folder / "seq_cosim.inc"
     cosim.write_text(text.replace("$ROOT/build/seq/", "../"))
 
-    try:
-        gate = low_current_gate(folder)
-    except (SimulationError, MeasureError, OSError, ValueError) as error:
-        sys.exit(f"startup: {error}")
-    print(f"gate_hold_V = {gate:.6g}")
+    extra = {}
+    if "low_current" in names:
+        try:
+            gate = low_current_gate(folder)
+        except (SimulationError, MeasureError, OSError, ValueError) as error:
+            sys.exit(f"startup: {error}")
+        print(f"gate_hold_V = {gate:.6g}")
+        extra["low_current"] = hold_lines(gate)
 
-    # each case in its own folder and ngspice process, all at once
-    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        runs = {name: pool.submit(run_case, folder, cosim, name, case, ramp, stop,
-                                  hold_lines(gate) if name == "low_current" else [])
-                for name, case, ramp, stop in CASES}
+    # each case in its own folder and ngspice process, two at a time
+    # The bench holds one of signoff's workers, so more processes than two would crowd the others.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(run_case, folder, cosim, name, case, ramp, stop, extra.get(name, []))
+                for name, case, ramp, stop in cases}
         failed = []
         for name, run in runs.items():
             try:
@@ -105,7 +113,7 @@ def main():
     if failed:
         sys.exit("startup: " + "; ".join(failed))
 
-    report(folder, ["startup", ",".join(name for name, *_ in CASES)])
+    report(folder, ["startup", ",".join(name for name, *_ in cases)])
 
 
 if __name__ == "__main__":

@@ -55,6 +55,7 @@ def simulate(name, temperature, schedule, stop):
             f".param vdd={environment('VDD')} dvdd={dvdd} tpreset=25u",
             *trim_sources(schedule, dvdd),
             ".control",
+            "optran 1 1 1 100n 300u 0",
             f"set temp = {temperature:g}",
             "save v(vtemp)",
             f"tran 0.2u {stop:.9g}",

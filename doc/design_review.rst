@@ -95,9 +95,10 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - The unchopped VTEMP stage has about 7.8 mV of input sigma, 6.7 C at VTEMP.
      - temp_error, function
      - Pair and load raised to series units of 256 and 392 um2 a side at the same W/L, 1.6 mV of input sigma
-       (``vtemp_stage.md``). The 30-seed run then showed a larger cause in the core: Q1 is one npn13G2
-       whose area the kit draws with 10 % sigma, 16.6 mV sigma at VBG (``failure_trim_seeds.md``); Q1 to Q3
-       from more emitter units is not done yet.
+       (``vtemp_stage.md``). The 30-seed run then showed a larger cause in the core: Q1 was one npn13G2
+       whose area the kit draws with 10 % sigma, 16.6 mV sigma at VBG (``failure_trim_seeds.md``). Q1 is now
+       eight units, Q2 64 and Q3 32, in a 10 x 12 common-centroid array, which brings VBG to about 7.6 mV
+       sigma.
      - ``trim27`` over 30 seeds at typical as project rows on the code and the error after trim, with the
        untrimmed spread printed beside them; both rows missed and listed.
    * - R14
@@ -106,8 +107,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Third attempt: pair and load at sixteen times the area in series units, raw offset about +-6 mV
        3 sigma; diagnostic runs on the worst seed point at the sample-and-hold's charge
        (``loop_offset_attempts.md``).
-     - ``offset`` at slow over 30 seeds: missed in the .ci/run of 21f11a0 by seven seeds whose preset lands in
-       the start-up state, listed in ``signoff/pending``.
+     - ``offset`` at slow over 30 seeds: -0.126 to -0.056 mV once the preset's operating point was mended
+       (``failure_preset_operating_point.md``).
    * - R15
      - The start-up row can't fail its named case and never sees READY.
      - start-up row
@@ -118,9 +119,9 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R16
      - The chopped residual follows the CLK duty as Vos x (2D - 1), and no duty range is stated.
      - binding row at a real clock
-     - The CLK duty range is stated as 49 to 51 %, from by-hand runs on the worst seed
-       (``loop_offset_attempts.md``).
-     - No bench in CI yet; listed in ``signoff/pending`` as ``clk_duty``.
+     - The CLK duty range is stated as 49 to 51 % (``clock_duty.md``).
+     - Project row ``loop_offset_duty``: ``offset_duty`` at slow, 49 and 51 %, on the seeds of most positive
+       and most negative unchopped offset.
    * - R17
      - The CLK_G PWL of the settled fixtures repeats every 8.0025 us with a 2.5 ns glitch.
      - settled figures
@@ -146,7 +147,7 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - The chopped offset follows the CLK duty cycle, which nothing bounds.
      - binding row
      - See R16: the stated range is 49 to 51 %.
-     - Listed in ``signoff/pending``.
+     - Project row ``loop_offset_duty``.
    * - S3
      - Temperature error and ripple are judged on schematics.
      - binding rows
@@ -162,9 +163,13 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
 Changes since the review
 ------------------------
 
-Three changes to the plan were made during the first build and have not had a review of their own:
+These changes to the plan were made after the review and have not had one of their own:
 
 - ``logic_switch`` removes DVDD from the sequencer under PD, because its flops leaked 360 nA at fast.
 - The start-up detector runs whenever PD is low, not only inside the SU_EN window.
 - Settled benches start from the wake preset (loop closed through the start-up bypass, chopper held in PH1)
   instead of waking from PD, and a stalled ngspice run is repeated with a tighter step limit.
+- Settled decks run a 300 us transient operating point wherever Newton, gmin and source stepping fail,
+  because the default 10 us left seven seeds in the start-up state (``failure_preset_operating_point.md``).
+- The npn array of bgr_core grew from 25 to 120 devices (Q1 of eight units) to bring the trim over seeds
+  within its range (``failure_trim_seeds.md``).

@@ -64,34 +64,41 @@ class Drawing:
         self.layout.write(path, options)
 
 
-def resistor_links(drawing, chains, positions, bottom, top, buses):
+def resistor_links(drawing, chains, heads, buses):
     """Series chains of rsil units side by side, joined head to head by Metal2 tracks.
 
     chains: name -> (units, side of the first head, net at the start, net at the end).
+    heads: unit -> (x, y of its bottom head, y of its top head).
     """
     links = {"top": [], "bottom": []}
+    bottom = min(low for _, low, _ in heads.values())
+    top = max(high for _, _, high in heads.values())
     reach = [bottom, top]
     for units, first_side, start_net, end_net in chains.values():
         side = first_side
-        links[side].append((start_net, [positions[units[0]]]))
+        links[side].append((start_net, [units[0]]))
         for here, there in zip(units, units[1:]):
             side = "top" if side == "bottom" else "bottom"
-            links[side].append((None, [positions[here], positions[there]]))
-        links["top" if side == "bottom" else "bottom"].append((end_net, [positions[units[-1]]]))
+            links[side].append((None, [here, there]))
+        links["top" if side == "bottom" else "bottom"].append((end_net, [units[-1]]))
     for side, rows in links.items():
-        head_y = top + 0.2 if side == "top" else bottom - 0.2
+        edge = top + 0.2 if side == "top" else bottom - 0.2
         direction = 1 if side == "top" else -1
         tracks = []
-        for net, heads in sorted(rows, key=lambda row: min(row[1] + ([buses[row[0]]] if row[0] else []))):
-            ends = heads + ([buses[net]] if net else [])
-            low, high = min(ends), max(ends)
+        for net, ends in sorted(rows, key=lambda row: min([heads[unit][0] for unit in row[1]] +
+                                                           ([buses[row[0]]] if row[0] else []))):
+            columns = [heads[unit][0] for unit in ends] + ([buses[net]] if net else [])
+            low, high = min(columns), max(columns)
             slot = next((k for k, used in enumerate(tracks) if used + 1.0 < low), len(tracks))
             if slot == len(tracks):
                 tracks.append(high)
             tracks[slot] = high
-            y = head_y + direction * (1.2 + 0.9 * slot)
+            y = edge + direction * (1.2 + 0.9 * slot)
             drawing.wire("Metal2", low, y, high, y, 0.4)
-            for x in heads:
+            # each strap starts at its own unit's head, which sits lower on the shorter units
+            for unit in ends:
+                x, unit_bottom, unit_top = heads[unit]
+                head_y = unit_top + 0.2 if side == "top" else unit_bottom - 0.2
                 drawing.box("Metal1", x - 0.23, head_y, x + 0.23, y + direction * 0.25)
                 drawing.via(1, x, y)
             if net:
@@ -103,21 +110,26 @@ def resistor_links(drawing, chains, positions, bottom, top, buses):
 def bgr_core():
     drawing = Drawing("bgr_core")
 
-    # npn13G2 array, common centroid: Q1 in the middle, Q3 at the inner corners, dummies at the outer
-    # corners, Q2 and Q4 alternating in the other sixteen places
-    grid = ["D4Q4Q2Q4D4",
-            "Q2Q3Q4Q3Q2",
-            "Q4Q2Q1Q2Q4",
-            "Q2Q3Q4Q3Q2",
-            "D4Q4Q2Q4D4"]
-    nets = {"Q1": "VA", "Q2": "Q2C", "Q3": "Q3C", "Q4": "VBE", "D4": "VSS"}
+    # npn13G2 array, common centroid: every group is symmetric about the centre under mirror in both
+    # axes, Q1 in the middle, dummies at the corners and at both ends of the two middle rows
+    grid = ["D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D",
+            "Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2",
+            "Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3",
+            "Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2",
+            "D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D",
+            "D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D",
+            "Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2",
+            "Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3",
+            "Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2",
+            "D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D"]
+    nets = {"Q1": "VA", "Q2": "Q2C", "Q3": "Q3C", "Q4": "VBE", "D": "VSS"}
     # rings of neighbours overlap, which the kit's rules allow: the array pitch is the ring's outer size
     pitch_x, pitch_y = 6.3, 6.71
     slots = [2.0, -2.0, 2.9]
-    buses = {net: 30.0 + 2.0 * k for k, net in enumerate(["VSS", "VA", "VBE", "Q2C", "Q3C", "VB", "VBG"])}
+    buses = {net: 74.0 + 2.0 * k for k, net in enumerate(["VSS", "VA", "VBE", "Q2C", "Q3C", "VB", "VBG"])}
     for row, text in enumerate(grid):
         y = row * pitch_y
-        devices = [text[k:k + 2] for k in range(0, 10, 2)]
+        devices = text.split()
         row_nets = [nets[d] for d in devices if nets[d] != "VSS"]
         order = list(dict.fromkeys(row_nets))
         track = {net: y + slots[k] for k, net in enumerate(order)}
@@ -147,25 +159,28 @@ def bgr_core():
             drawing.via(3, buses[net], ty)
 
     # rsil units: R1 (A) and R2 (B) interdigitated about the middle, a shorted dummy at each end
-    pattern = "DBABBABBABABABBABBABD"
+    pattern = "DBBABBABBABABABBABBABBD"
+    # dummies take R2's length, as their neighbours do
+    lengths = {"A": 110.0, "B": 109.0, "D": 109.0}
     r_pitch = 1.5
-    r_left = 46.0
+    r_left = 90.0
     r_bottom = -6.0
-    length = 110.0
-    positions = {}
+    heads = {}
     units = {"A": [], "B": [], "D": []}
     for k, kind in enumerate(pattern):
         x = r_left + k * r_pitch
-        drawing.device("rsil", x - 0.25, r_bottom, w="0.5u", l="110u")
-        positions[(kind, len(units[kind]))] = x
-        units[kind].append((kind, len(units[kind])))
+        length = lengths[kind]
+        drawing.device("rsil", x - 0.25, r_bottom, w="0.5u", l="%gu" % length)
+        unit = (kind, len(units[kind]))
+        heads[unit] = (x, r_bottom, r_bottom + length)
+        units[kind].append(unit)
     chains = {
         "R1": (units["A"], "top", "VB", "Q2C"),
         "R2": (units["B"], "bottom", "VBG", "Q3C"),
         "dummy left": ([units["D"][0]], "top", "VSS", "VSS"),
         "dummy right": ([units["D"][1]], "top", "VSS", "VSS"),
     }
-    low, high = resistor_links(drawing, chains, positions, r_bottom, r_bottom + length, buses)
+    low, high = resistor_links(drawing, chains, heads, buses)
 
     # buses and ports
     low, high = low - 1.0, high + 2.0

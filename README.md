@@ -25,7 +25,7 @@ reference and injects into VA until the core carries about 40 % of its current.
  PD  ---------------------------------> lvlshift -> PD_H, PDB_H to every block
  T[4:0] ------------------------------> lvlshift x5 -> TH, TBH
       +---- chop_ota <--- VA, VB ---- bgr_core <---- bgr_bias: mirror, start-up detector, PD clamps
-      |                               Q1 | R1 + Q2 x8 | R2 + Q3 x4 -> VBG | Q4 x8 -> VBE
+      |                          Q1 x8 | R1 + Q2 x64 | R2 + Q3 x32 -> VBG | Q4 x8 -> VBE
       +--> sc_lpf (sample and hold) --> GATE             |                     |
                                                    trim_dac -> VREF -> vtemp_amp -> VTEMP
 ```
@@ -34,7 +34,7 @@ reference and injects into VA until the core carries about 40 % of its current.
 
 | cell | file | contents |
 |---|---|---|
-| bgr_core | `analog/bgr_core.spice` | Q1, eight Q2, four Q3, eight Q4 and four dummies; R1 of 7 and R2 of 12 equal rsil units |
+| bgr_core | `analog/bgr_core.spice` | 120 npn13G2 units: Q1 of 8, Q2 of 64, Q3 of 32, Q4 of 8 and 8 dummies; R1 of 7 and R2 of 14 rsil units |
 | bgr_bias | `analog/bgr_bias.spice` | PMOS mirror (5, 5, 20, 30 uA and the amplifiers' bias), floor reference, start-up detector, power-down clamps |
 | chop_ota | `analog/chop_ota.spice` | input chopper, PMOS pair and chopped mirror load in series units, Miller stage |
 | sc_lpf | `analog/sc_lpf.spice` | sample on PH1, share on PH2 with half-size dummies, start-up bypass |
@@ -70,8 +70,9 @@ with KLayout DRC, LVS and one row on the block.
 | READY | output, DVDD | high once VTEMP has settled after PD falls or the supplies come up |
 
 The chopped loop's residual offset follows the CLK duty D as Vos x (2D - 1), so the macro is specified for
-a duty of 49 to 51 %; at 48 % the worst of 30 parts would reach the 0.3 mV limit
-(`doc/loop_offset_attempts.md`). The one-point trim reads VTEMP at 27 C at code 16 and picks the nearest
+a duty of 49 to 51 %, which the project row `loop_offset_duty` holds at both ends on the two seeds of largest
+unchopped offset; at 48 % the worse of them would come within 0.02 mV of the 0.3 mV limit
+(`doc/clock_duty.md`). The one-point trim reads VTEMP at 27 C at code 16 and picks the nearest
 code against the typical transfer below.
 
 ## Results

@@ -25,5 +25,27 @@ extracted core):
 | core resistors | 0.42 mV | 3.3 mV |
 | trim string | 0.01 mV | 1.6 mV |
 
-Not fixed yet. The fix belongs in bgr_core: Q1, and with it Q2 and Q3, from more emitter units, since the
-error falls as the square root of Q1's unit count, and a fresh 30-seed trim run to judge it.
+## Attempts
+
+| attempt | change | codes over 30 seeds | error after trim | untrimmed sigma | run |
+|---|---|---|---|---|---|
+| 1 | VTEMP stage pair and load at 16 and 49 times the area (`vtemp_stage.md`) | 0 to 31, 7 outside 1 to 30 | -18.6 to 4.5 C, 12 outside +-3 C | 9.95 C | `signoff sim signoff/thermo.toml trim27 --corner typ`, 30 seeds, drawn core of one-unit Q1 |
+| 2 | Q1 of eight units, Q2 of 64, Q3 of 32, R2 of fourteen 109 um units, a 10 x 12 array | 4 to 31, 1 outside | -7.65 to 2.63 C, 1 outside | 4.9 C | the same command, 30 seeds, extracted core of attempt 2 |
+
+Attempt 2 puts Q1's area error at 3.5 % sigma, and an ideal-loop operating point of the core with the
+bias, trim string and VTEMP stage over 40 seeds (schematic, by hand) gave 7.6 mV of VBG sigma against 24.1
+mV before. R2 went from twelve to fourteen units, a little shorter than R1's, because Q1 to Q3 now run at
+an eighth of the density and their VBE is 54 mV lower; that keeps VBG's tempco (1.0685 V at 27 C) and the
+typical transfer (14.071 mV/C through 1.1872 V at code 16, `make transfer`) where they were.
+
+Twenty-nine of the 30 seeds now trim within range and within +-2.6 C. The one left is seed 1: its code
+would be 37, and after code 31 it errs by -7.65 C at 85 C. In that seed the core's own Delta VBE, VA
+against Q2's collector, is 51.64 mV against 55.06 mV without mismatch, so the loop runs 7 % low and VBG
+sits 31 mV low. Turning the HBT mismatch off in the core alone (`mm_ok=0` on its 120 devices, by hand in a
+copy of the run folder) brings VBG back to within 3 mV, so the draw is the HBTs', about 3.4 sigma of the
+8 : 64 pair's 1.0 mV, which 300 seeds of the pair alone showed to be Gaussian. The row holds every seed,
+so one such draw is enough to miss it.
+
+The third attempt is still to be made. A larger array cuts the error only as the square root of its count;
+swapping the roles of the units each chopper period (dynamic element matching of Q1 among Q2's units)
+would average it out, at the cost of a rotation counter and switches in the core's emitter paths.

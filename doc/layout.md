@@ -22,33 +22,48 @@ devices and for short straps, Metal5 and TopMetal1 only for the Miller capacitor
 
 ![bgr_core](layout_bgr_core.png)
 
-The 5 x 5 npn13G2 array sits at the lower left, the seven Metal4 buses in the middle, and the rsil
-array of 21 vertical units on the right.
+The 10 x 12 npn13G2 array sits at the lower left, the seven Metal4 buses to its right, and the rsil
+array of 23 vertical units at the right edge.
 
 | part | arrangement |
 |---|---|
-| npn13G2 array | 25 single-emitter devices at 6.3 x 6.71 um pitch, neighbouring substrate rings shared |
-| array map (rows, bottom to top) | `D Q4 Q2 Q4 D` / `Q2 Q3 Q4 Q3 Q2` / `Q4 Q2 Q1 Q2 Q4` / `Q2 Q3 Q4 Q3 Q2` / `D Q4 Q2 Q4 D` |
-| rsil array | `D B A B B A B B A B A B A B B A B B A B D` at 1.5 um pitch, A = R1 (7 units), B = R2 (12 units), D = dummy |
-| resistor units | w = 0.5 um, l = 110 um each, straight, as in the schematic |
+| npn13G2 array | 120 single-emitter devices in 10 rows of 12 at 6.3 x 6.71 um pitch, neighbouring substrate rings shared |
+| array groups | Q1 8, Q2 64, Q3 32, Q4 8, dummies 8 (D, on VSS); map below |
+| rsil array | `D B B A B B A B B A B A B A B B A B B A B B D` at 1.5 um pitch, A = R1 (7 units), B = R2 (14 units), D = dummy |
+| resistor units | w = 0.5 um, straight, as in the schematic: R1 l = 110 um, R2 l = 109 um; the dummies take R2's 109 um |
 | substrate ties | one ptap1 at the start of each array row, on VSS |
-| size | 81.7 x 122.0 um; 9962.5 um2 is bgr_core.area_um2 of `signoff run signoff/bgr_core.toml` |
+| size | 128.7 x 122.0 um; 15696.5 um2 is bgr_core.area_um2 of `signoff run signoff/bgr_core.toml` |
 
-Each group of the array (Q1, Q2, Q3, Q4, dummies) is symmetric about the array's centre under a
-half turn, so their centroids coincide. Every device has its collector strapped to its base on
-Metal1 beside the emitter; the emitters sit on a Metal3 ground track that runs through the middle
-of each row. The two series chains are interdigitated about the middle of the resistor array and
+The array map, rows from bottom to top (the map is the same read from the top):
+
+    D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D
+    Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2
+    Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3
+    Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2
+    D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D
+    D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D
+    Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2
+    Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3
+    Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2
+    D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D
+
+Each group of the array (Q1, Q2, Q3, Q4, dummies) is symmetric about the array's centre under
+mirror in both axes, so their centroids coincide. No row holds more than three of the nets VA, Q2C,
+Q3C and VBE, each on its own Metal3 track above or below the row. Every device has its collector
+strapped to its base on Metal1 beside the emitter; the emitters sit on a Metal3 ground track that
+runs through the middle of each row. The two series chains are interdigitated about the middle of the resistor array and
 closed head to head on Metal2 tracks above and below it; R1 runs from VB at the top to Q2's
-collector at the bottom, R2 from VBG at the bottom to Q3's collector at the bottom. The end
-dummies have both heads on VSS.
+collector at the bottom, R2 from VBG at the bottom to Q3's collector at the bottom. All units
+start at one bottom edge, so the top heads of R2 and the dummies sit 1 um below those of R1; each
+Metal1 strap reaches down to its own unit's head. The end dummies have both heads on VSS.
 
 | port | metal | x, y of label (um) |
 |---|---|---|
-| VSS | Metal4 | 30.0, 108.7 |
-| VA | Metal4 | 32.0, 108.7 |
-| VBE | Metal4 | 34.0, 108.7 |
-| VB | Metal4 | 40.0, 108.7 |
-| VBG | Metal4 | 42.0, 108.7 |
+| VSS | Metal4 | 74.0, 108.7 |
+| VA | Metal4 | 76.0, 108.7 |
+| VBE | Metal4 | 78.0, 108.7 |
+| VB | Metal4 | 84.0, 108.7 |
+| VBG | Metal4 | 86.0, 108.7 |
 
 ## chop_ota
 
@@ -140,8 +155,8 @@ fast (ff, 3.6 V, 85 C, bcs), capacitance-only extraction, and one row on the blo
 | check | bgr_core | chop_ota |
 |---|---|---|
 | drc (kit's KLayout deck, density and antennas not run) | no violation | no violation |
-| lvs (Magic and netgen) | 44 devices and 5 ports match | 35 devices and 12 ports match |
-| pex, wiring capacitance | 401.9 fF | 492.2 fF |
+| lvs (Magic and netgen) | 141 devices and 5 ports match | 35 devices and 12 ports match |
+| pex, wiring capacitance | 627.0 fF | 492.2 fF |
 | spec row | dvbe_ratio | open_loop_gain |
 | planted fault | bgr_core_npn_grid, caught by lvs | none |
 | verdict | SIGNOFF PASS | SIGNOFF PASS |
@@ -152,7 +167,7 @@ The rows, simulated on the extracted layout by the same runs (per corner with
 
 | row | bench | limit | typ | slow | fast |
 |---|---|---|---|---|---|
-| dvbe_ratio | `benches/bgr_core_dvbe.sp`: (VA - VBE) / (kT/q ln 8), 5 uA into Q1 and into Q4's eight devices | 0.99 to 1.05 | 1.0257 | 1.0158 | 1.0348 |
+| dvbe_ratio | `benches/bgr_core_dvbe.sp`: (VA - VBE) / (kT/q ln 8), 5 uA into Q1's eight devices and 0.625 uA into Q4's eight | 0.99 to 1.05 | 1.0236 | 1.0124 | 1.0334 |
 | open_loop_gain (dB) | `benches/chop_ota_gain.sp`: INP to OUT at 1 Hz, phases held in PH1, IB 1 uA, inputs at 0.7 V, 1 pF load | at least 80 | 90.11 | 90.36 | 90.26 |
 
 The loop's chopped offset at typ without mismatch, with the extracted core and chop_ota in the
@@ -161,8 +176,9 @@ whole loop and the other blocks as schematics:
     signoff sim signoff/thermo.toml offset --corner typ --samples 0 -j 1 --out build/signoff/sym_offset
 
 gives -0.067 mV (offset_mv), against -0.362 mV with the drains routed to the bus field and
--0.014 mV with chop_ota as a schematic. Only this one corner without mismatch was run on this
-layout, not the 30 seeds that the specification's limit names.
+-0.014 mV with chop_ota as a schematic. Only this one corner without mismatch was run, not the 30
+seeds that the specification's limit names, and it was run on the earlier 5 x 5 npn array, not yet
+on the 10 x 12 one drawn now.
 
 One device too many or too few in Q4 moves dvbe_ratio by about 6% (ln 9/8 or ln 7/8 over ln 8),
 outside the window at every corner. The 80 dB keeps the static error between VA and VB under
@@ -174,12 +190,12 @@ outside the window at every corner. The 80 dB keeps the static error between VA 
 write `build/extracted/bgr_core.spice` and `build/extracted/chop_ota.spice` in a few seconds: flat,
 with the schematic's port order and net names, devices and wiring capacitances. Extraction keeps
 only what the layout shows, so the npn13G2 instances come out without the schematic's `selft=0`
-and simulate with the kit's self-heating on. At 5 uA this moves VA by 0.05 mV (dvbe_ratio 1.0257
-extracted against 1.0265 on the schematic at typ). Whole-macro runs from zero current and at -40 C,
+and simulate with the kit's self-heating on. With 5 uA into Q1's eight devices this moves VA by
+0.007 mV (dvbe_ratio 1.0236 extracted against 1.0237 on the schematic at typ). Whole-macro runs from zero current and at -40 C,
 which the schematic's comment names, were not run on the extracted core.
 
 ## Planted fault
 
-`tests/faults/bgr_core_npn_grid.patch` writes Q2 for Q4 in the second row of the array map. The
-`[[fault]]` entry in `signoff/bgr_core.toml` rebuilds the GDS and expects lvs to fail; the run above
-reports it caught: Q2 with 9 emitters and Q4 with 7 against 8 each in the schematic.
+`tests/faults/bgr_core_npn_grid.patch` writes Q2 for the first Q4 in the second row of the array
+map. The `[[fault]]` entry in `signoff/bgr_core.toml` rebuilds the GDS and expects lvs to fail; the
+run above reports it caught: Q2 with 65 emitters and Q4 with 7 against 64 and 8 in the schematic.

@@ -72,3 +72,11 @@ short it gives -0.067 mV (`signoff sim signoff/thermo.toml offset --corner typ -
 19, 20, 21, 28 and 30 the operating point of the preset landed in the start-up state (VB - VA near -200 mV,
 SENSE low despite the fixture's `.ic`), and those seeds were still settling at 201 us, so the row reads
 -0.514 to 0.277 mV and is listed. The next step is a preset that can't land there, not the amplifier.
+
+The cause was the operating point, not the preset's length: for those seeds Newton, gmin and source
+stepping all failed and ngspice's 10 us transient operating point left the circuit part way through its
+start-up (`failure_preset_operating_point.md`). With fuller nodesets and a 300 us transient operating point
+the row is met: -0.126 to -0.056 mV over the 30 seeds at slow, every seed settled, with unchopped offsets of
+-4.57 to 3.61 mV (`signoff sim signoff/thermo.toml offset --corner slow --samples 30`, extracted core of
+eight-unit Q1). The ripple over the same seeds at slow is 0.174 mV pp at worst (the same command on the
+`ripple` bench). The CLK duty's effect is held by its own row (`clock_duty.md`).
