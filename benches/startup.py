@@ -99,11 +99,11 @@ def main():
         print(f"gate_hold_V = {gate:.6g}")
         extra["low_current"] = hold_lines(gate)
 
-    # each case in its own folder and ngspice process, two at a time
+    # each case in its own folder and ngspice process, two at a time, the longest first
     # The bench holds one of signoff's workers, so more processes than two would crowd the others.
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = {name: pool.submit(run_case, folder, cosim, name, case, ramp, stop, extra.get(name, []))
-                for name, case, ramp, stop in cases}
+                for name, case, ramp, stop in sorted(cases, key=lambda case: -case[3])}
         failed = []
         for name, run in runs.items():
             try:

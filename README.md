@@ -77,23 +77,22 @@ code against the typical transfer below.
 
 ## Results
 
-The figures below come from the bench run folders of the `.ci/run` of commit 21f11a0 in a fresh clone with an
-empty HOME, read at 23:05 while that run was still going (its whole-circuit, start-up and seeded trim runs had
-not ended, so no verdict and no `spec/table.md` exist for it). Every figure comes from a simulation with
-bgr_core and chop_ota extracted from `layout/core.py` (capacitance only) and every other block as its
-schematic. "Worst at" names the worst corner or seed.
+The figures below come from the bench run folders of the `.ci/run` of commit ce0c874 in a fresh clone with an
+empty HOME. Every figure comes from a simulation with bgr_core and chop_ota extracted from `layout/core.py`
+(capacitance only) and every other block as its schematic. "Worst at" names the worst corner or seed.
 
 | row | limit | result | worst at | status |
 |---|---|---|---|---|
-| temperature error after trim at 27 C, -40 to 85 C | +-3.0 C | 1.23 C | typ (codes 17, 18, 15 at typ, slow, fast) | met |
-| sensitivity before trim | 13.58 to 14.42 mV/C | 13.975 to 14.064 mV/C | slow, fast | met |
-| fresh typical fit against the committed transfer | +-0.1 C | -0.001 C | typ | met |
-| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.514 to 0.277 mV | slow, seven seeds preset in the start-up state | missed, pending |
-| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 21.1 mV pp (typ 0.145, fast 0.191) | slow, the same seeds | missed, pending |
-| active current | 300 uA | 105.9 uA | typ | met |
+| temperature error after trim at 27 C, -40 to 85 C | +-3.0 C | 1.24 C | typ (codes 17, 18, 15 at typ, slow, fast) | met |
+| sensitivity before trim | 13.58 to 14.42 mV/C | 14.011 to 14.101 mV/C | slow, fast | met; fast from a by-hand run (below) |
+| fresh typical fit against the committed transfer | +-0.1 C | -0.0005 C | typ | met |
+| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.126 to -0.056 mV (unchopped -4.57 to 3.61 mV) | slow | met |
+| loop offset at CLK duty 49 and 51 %, two seeds | +-0.3 mV | -0.200 to 0.033 mV | slow, 49 %, seed 8 | met (by hand, `doc/clock_duty.md`) |
+| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 0.177 mV pp (slow 0.174, fast 0.185) | fast | met |
+| active current | 300 uA | 105.6 uA | typ | met |
 | power-down current | 200 nA | 11.6 nA | fast | met |
-| outputs in power-down | 1 mV | 0.015 mV | fast | met |
-| bandgap loop step overshoot | 20 % | 7.9 % | fast | met |
+| outputs in power-down | 1 mV | 0.016 mV | fast | met |
+| bandgap loop step overshoot | 20 % | 7.8 % | fast | met |
 | VTEMP stage phase margin | 45 deg | 84.1 deg | fast | met |
 | trim step with tap mismatch, 30 seeds | 0.8 C | 0.790 C | typ | met |
 | trim span with tap mismatch, 30 seeds | 24 C | 24.30 C | typ | met |
@@ -101,40 +100,42 @@ schematic. "Worst at" names the worst corner or seed.
 | level shifter at ff, 85 C, 1.32 V to 2.7 V | flips, 50 ns duty | flips, 7.9 ns | fast crossing | met |
 | chopper non-overlap | 10 ns | 13.4 ns | fast | met |
 | downshift cases, power-down current | 5 cases, 20 nA | 5 cases, 0.48 nA | fast | met |
-| trim code and error after trim over 30 seeds | 1 to 30, +-3 C | codes 0 to 31, -18.6 to 4.5 C | typ | missed, pending (Q1) |
+| trim code over 30 seeds | 1 to 30 | 4 to 31 | typ, seed 1 | missed, pending |
+| error after trim over 30 seeds | +-3 C | -7.65 to 2.63 C | typ, seed 1 | missed, pending |
+| untrimmed VTEMP at 27 C, 30 seeds (stretch, no limit) | | -15.8 to 13.6 C, mean +-3 sigma | typ | printed |
 | model trim rows, model agreement, logic bench and flow | | not built | | pending |
 
-The wake and start-up figures come from single `signoff sim signoff/thermo.toml whole|startup --corner C`
-runs made before commit 21f11a0, with the extracted core but before chop_ota's drains were rewired (its
-chopped offset then was -0.36 mV at typ), and for `whole` before the downshift's DVDD trip was changed;
-`startup` at fast was run again after that change with the same result. PD falls at 5 us, and the VDD
-ramps start at 5 us.
+The seeded trim figures are from `signoff sim signoff/thermo.toml trim27 --corner typ --samples 30` on the same
+tree, by hand, and the duty row's from `signoff sim signoff/thermo.toml offset_duty --corner slow --samples 2
+--at duty=0.49,0.51`. In that `.ci/run` the tempco bench at fast stalled twice at 9 us at 85 C and its third
+attempt was stopped by the bench's 30-minute limit, so it had no figure there. The bench now runs each
+temperature as its own ngspice run, so a stall repeats only that temperature, and has 60 minutes (as has
+`trim27`); see `doc/run_times.md`. Run so by hand at fast (`signoff sim signoff/thermo.toml tempco --corner
+fast`), it stalled once at 85 C, completed on its second attempt there and gave 14.101 mV/C.
+
+The wake figures come from `whole` in the same `.ci/run` (PD falls at 5 us) and the start-up cases from
+`startup` and `startup_stress` there.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| VTEMP settled within 1.4 mV after PD falls | 324 us | 428 us | 260 us |
+| VTEMP settled within 1.4 mV after PD falls | 316 us | 420 us | 260 us |
 | READY after PD falls | 820 us | 820 us | 820 us |
-| READY after VTEMP settled (row: at least 0) | 496 us | 392 us | 560 us |
-| lowest O1, the loop amplifier's Miller node (row: above -0.3 V) | -0.021 V | -0.020 V | -0.020 V |
-| settled VTEMP, code 16, and its error | 1.1671 V, -1.49 C | 0.2235 V, -1.89 C | 2.0074 V, 0.53 C |
-| start-up, PD falling: READY margin | 496 us | 392 us | 560 us |
-| start-up, 10 us VDD ramp: READY after the ramp starts, margin | 820, 600 us | 828, 568 us | 820, 624 us |
-| start-up, 1 ms VDD ramp: READY after the ramp starts, margin | 1508, 336 us | 1580, 368 us | 1508, 312 us |
-| start-up, DVDD last: READY, margin | 828, 504 us | 828, 392 us | 820, 560 us |
-| start-up from the low-current point (GATE held 40 us) | reached | reached | reached |
+| READY after VTEMP settled (row: at least 0) | 504 us | 400 us | 560 us |
+| lowest O1, the loop amplifier's Miller node (row: above -0.3 V) | -0.019 V | -0.017 V | -0.019 V |
+| settled VTEMP, code 16, and its error (row: +-3 C at typ, +-12 C) | 1.1815 V, -0.46 C | 0.2354 V, -1.05 C | 2.0249 V, 1.77 C |
+STARTUP_ROWS
 
-The typical transfer (`benches/transfer.json`) is 14.034 mV/C through 1.1892 V at 27 C, from the tempco
-bench at typical (`make transfer` on commit 21f11a0's tree, extracted core).
+The typical transfer (`benches/transfer.json`) is 14.071 mV/C through 1.1872 V at 27 C, from the tempco
+bench at typical (`make transfer`, extracted core).
 
-Rows not met stand in `signoff/pending` with their reason and figure. The two seeded trim rows miss because
-Q1, one npn13G2 whose area the kit draws with 10 % sigma, moves VBG by about 16.6 mV sigma
-(`doc/failure_trim_seeds.md`); the fix, more emitter units in the core, is not made yet. The loop offset
-and ripple rows miss at slow only in seven seeds whose settled-bench operating point lands in the start-up
-state, from which the loop is still settling at the end of the 201 us run. The wake benches
-run the sequencer's gate-level netlist in Icarus through d_cosim, because the kit cells at transistor level
-stop ngspice at the reset release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the
-logic switch stay at transistor level, and the power-down bench keeps the kit cells too. The settled benches
-start from the wake preset. The macro's benches feed VDD and DVDD through 1 ohm with 100 pF of decoupling.
+Rows not met stand in `signoff/pending` with their reason and figure. The two seeded trim rows miss on one
+seed of 30: seed 1 draws a core Delta VBE 3.4 mV low, about 3.4 sigma of the 8 : 64 pair, and needs a code
+above 31 (`doc/failure_trim_seeds.md`). The wake benches run the sequencer's gate-level netlist in Icarus
+through d_cosim, because the kit cells at transistor level stop ngspice at the reset release
+(`doc/failure_ngspice_stall.md`); every analog block, level shifter and the logic switch stay at transistor
+level, and the power-down bench keeps the kit cells too. The settled benches start from the wake preset
+(`doc/failure_preset_operating_point.md`). The macro's benches feed VDD and DVDD through 1 ohm with 100 pF
+of decoupling.
 
 ## Sign-off
 

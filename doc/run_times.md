@@ -50,3 +50,34 @@ signoff counts as one worker, kept five cores busy; with `whole` and `trim27` be
 oversubscribed about twofold. The 30-seed `trim27` alone took 80 minutes of wall time at two workers in a
 by-hand run. The 30-minute target is far off; the start-up cases should run one after another, or signoff
 should be given fewer workers beside them.
+
+`.ci/run` on commit ce0c874 (core of eight-unit Q1, 120 HBTs), in a fresh clone with an empty HOME, started
+at 02:53. The two drawn-block configurations and the 108 tests took about a minute. The spec check then ran
+its benches in this order, from the run folders' file times:
+
+| bench | runs | start | end |
+|---|---|---|---|
+| offset | 30 | 02:53 | 03:13 |
+| tempco | 3 | 02:53 | 03:22 |
+| trim27, corners | 3 | 02:53 | 03:01 |
+| ripple | 90 | 03:11 | 03:40 |
+| whole | 3 | 03:38 | 04:17 |
+| active, pd, vtemp_ac, loopstep | 10 | 03:39 | 03:49 |
+| block benches | 44 | 03:48 | 03:49 |
+| startup | 3, of three cases two at a time | 03:40 | after 04:21 |
+| startup_stress | 3, of two cases at once | 03:49 | after 04:22 |
+| offset_duty | 4 | 04:16 | 04:23 |
+| trim27, 30 seeds | 30 | 04:27 | |
+
+Signoff starts the wake benches only after the settled ones, so the longest runs set the end: `whole`
+took 39 minutes of wall time, and the start-up bench's 1 ms VDD ramp case, which runs for 1.95 ms of
+circuit time, began only when its corner's first case ended. That case stalled once at 517 us at typ (an
+HBT of Q2 at low current) and started again with the 0.1 fF shunt, and the tempco bench at fast stalled
+twice at 85 C and was stopped by its 30-minute limit during the third attempt. With 120 HBTs instead of
+25 the whole-circuit runs take about 1.5 times their earlier CPU time.
+
+The benches were changed afterwards, not run again in CI: tempco runs each temperature as its own ngspice
+run, the start-up bench starts its longest case first, and whole, tempco, trim27, startup and
+startup_stress have limits of 90, 60, 60, 150 and 90 minutes. CI wall time is now about two hours, four
+times the 30-minute target; the wake benches and the 30-seed trim run are what a shorter CI would have to
+move to a make target.
