@@ -78,7 +78,8 @@ code against the typical transfer below.
 ## Results
 
 The figures below come from the bench run folders of the `.ci/run` of commit ce0c874 in a fresh clone with an
-empty HOME. Every figure comes from a simulation with bgr_core and chop_ota extracted from `layout/core.py`
+empty HOME. That run has no verdict: it was stopped by hand at 05:11, with its 30-seed trim run still going,
+after two of its benches had run past their time limits (below). Every figure comes from a simulation with bgr_core and chop_ota extracted from `layout/core.py`
 (capacitance only) and every other block as its schematic. "Worst at" names the worst corner or seed.
 
 | row | limit | result | worst at | status |
@@ -123,7 +124,15 @@ The wake figures come from `whole` in the same `.ci/run` (PD falls at 5 us) and 
 | READY after VTEMP settled (row: at least 0) | 504 us | 400 us | 560 us |
 | lowest O1, the loop amplifier's Miller node (row: above -0.3 V) | -0.019 V | -0.017 V | -0.019 V |
 | settled VTEMP, code 16, and its error (row: +-3 C at typ, +-12 C) | 1.1815 V, -0.46 C | 0.2354 V, -1.05 C | 2.0249 V, 1.77 C |
-STARTUP_ROWS
+| start-up, PD falling: READY margin | 504 us | 400 us | 560 us |
+| start-up, 10 us VDD ramp: READY after the ramp starts, margin | 820, 600 us | 828, 576 us | 828, 656 us |
+| start-up, 1 ms VDD ramp: READY after the ramp starts, margin | no figure (below) | 1580, 376 us | 1508, 312 us |
+| start-up, DVDD last: READY, margin | 828, 504 us | 828, 392 us | 828, 616 us |
+| start-up from the low-current point (GATE held 40 us) | reached | reached | reached |
+
+At typ the 1 ms VDD ramp case stalled once at 517 us, started again with the 0.1 fF shunt and was stopped
+by the bench's 90-minute limit before it ended, so that `.ci/run` has no `cases_started` at typ; its PD
+and 10 us cases were read from their waveforms with `benches/figures.py`. The limit is now 150 minutes.
 
 The typical transfer (`benches/transfer.json`) is 14.071 mV/C through 1.1872 V at 27 C, from the tempco
 bench at typical (`make transfer`, extracted core).
