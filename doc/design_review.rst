@@ -115,7 +115,7 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - ``cases_started`` counts PD falling and the VDD ramp, which must start both as a 10 us and as a 1 ms
        ramp; every named case runs to READY, which must follow VTEMP's settling within 1.4 mV; DVDD last
        is its own row.
-     - ``startup`` at every corner; project row ``startup_dvdd_last``.
+     - ``startup`` at every corner; project row ``startup_dvdd_last`` on the ``startup_stress`` bench.
    * - R16
      - The chopped residual follows the CLK duty as Vos x (2D - 1), and no duty range is stated.
      - binding row at a real clock
