@@ -19,7 +19,7 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - VBE and its slope taken from hand numbers give the wrong sensitivity and trim step.
      - binding rows
      - VBE measured in a by-hand run of the core with ideal bias currents (schematic, typical: 0.708 V at
-       5 uA, -1.26 mV/K); R2/R1 of 12 to 7 units, G = 11,
+       5 uA, -1.26 mV/K); R2/R1 of 12 to 7 units (14 to 7 since Q1 became eight units), G = 11,
        VREF at 0.695 of VBG and a 0.92 mV tap set from that run.
      - ``tempco`` at every corner; ``trim_units``; the model's trim rows are not built.
    * - R2

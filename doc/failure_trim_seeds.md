@@ -6,7 +6,7 @@ extracted core) still missed both of its rows: 7 of 30 seeds needed a code outsi
 stayed outside +-3.0 C after trim at -40 or 85 C. The untrimmed VTEMP at 27 C spread by 9.95 C sigma, against
 the 1.4 C that the stage alone gives.
 
-The cause is the bandgap core's reference diode. Q1 is one npn13G2 emitter, and the kit's HBT card draws
+The cause is the bandgap core's reference diode. Q1 was one npn13G2 emitter, and the kit's HBT card draws
 its area with a 10 % sigma, about 2.5 mV of VBE. VBG carries the difference VBE(Q1) - VBE(Q2) multiplied by
 4 R2 / R1, about 6.9, so Q1 alone moves VBG by 16.6 mV sigma and VTEMP by 126 mV sigma. Because that error is
 proportional to absolute temperature it also tilts the slope, which a one-point trim can't take out.
