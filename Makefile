@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 LAYOUT_GDS = build/layout/bgr_core.gds build/layout/chop_ota.gds
 CORE_NETLIST = build/layout/bgr_core.spice
 
-.PHONY: all deps seq cosim layout pictures whole test transfer crossings clean
+.PHONY: all deps seq cosim layout pictures whole test transfer trim_seeds crossings clean
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
@@ -57,6 +57,10 @@ test: deps seq cosim layout
 # the crossings that the corners miss, outside CI (doc/crossings.md)
 crossings: deps seq layout
 	./crossings/run.sh
+
+# the one-point trim over 30 seeds at typical, outside CI for its length (doc/failure_trim_seeds.md)
+trim_seeds: deps seq cosim layout
+	signoff sim $(CONFIG) trim27 --corner typ --samples 30 --out build/signoff/trim_seeds
 
 transfer: deps seq
 	mkdir -p build

@@ -16,7 +16,7 @@ from meas import MeasureError, read_waves
 CASES = (
     ("pd", 1, 10e-6, 870e-6),
     ("vdd_fast", 2, 10e-6, 900e-6),
-    ("vdd_slow", 2, 1e-3, 1.95e-3),
+    ("vdd_slow", 2, 1e-3, 1.7e-3),
     ("dvdd_last", 3, 10e-6, 900e-6),
     ("low_current", 4, 10e-6, 300e-6),
 )

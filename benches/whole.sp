@@ -7,7 +7,7 @@ whole macro woken from power-down at code 16
 
 .control
 save v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1)
-tran 0.2u 1090u
+tran 0.2u 1010u
 wrdata whole.txt v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1)
 eprint xdut.xseq.gated_clock_bit xdut.xseq.startup_bit xdut.xseq.ready_bit > whole_logic.txt
 .endc
