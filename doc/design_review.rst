@@ -69,7 +69,7 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R10
      - About 170 settled transients exceed the CI target.
      - CI time
-     - Settled runs start from the wake preset and last 200 us.
+     - Settled runs start from the wake preset and last 200 us; the 30-seed trim run is a make target.
      - CI wall time in ``doc/run_times.md``.
    * - R11
      - The kit-cell sequencer at transistor level stops ngspice within 5 us of PD falling, so the whole circuit
@@ -99,8 +99,9 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
        whose area the kit draws with 10 % sigma, 16.6 mV sigma at VBG (``failure_trim_seeds.md``). Q1 is now
        eight units, Q2 64 and Q3 32, in a 10 x 12 common-centroid array, which brings VBG to about 7.6 mV
        sigma.
-     - ``trim27`` over 30 seeds at typical as project rows on the code and the error after trim, with the
-       untrimmed spread printed beside them; both rows missed and listed.
+     - ``make trim_seeds``: ``trim27`` over 30 seeds at typical, outside CI for its length, on the code and
+       the error after trim, with the untrimmed spread beside them; both missed on seed 1 and listed as
+       ``trim_seeds``.
    * - R14
      - The chopped residual is about 1 % of a +-20 mV raw offset and misses the loop offset row.
      - binding row
@@ -171,5 +172,7 @@ These changes to the plan were made after the review and have not had one of the
   instead of waking from PD, and a stalled ngspice run is repeated with a tighter step limit.
 - Settled decks run a 300 us transient operating point wherever Newton, gmin and source stepping fail,
   because the default 10 us left seven seeds in the start-up state (``failure_preset_operating_point.md``).
+- The one-point trim over 30 seeds left CI for ``make trim_seeds``, because it took about a quarter of CI's
+  CPU time.
 - The npn array of bgr_core grew from 25 to 120 devices (Q1 of eight units) to bring the trim over seeds
   within its range (``failure_trim_seeds.md``).

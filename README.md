@@ -101,9 +101,9 @@ after two of its benches had run past their time limits (below). Every figure co
 | level shifter at ff, 85 C, 1.32 V to 2.7 V | flips, 50 ns duty | flips, 7.9 ns | fast crossing | met |
 | chopper non-overlap | 10 ns | 13.4 ns | fast | met |
 | downshift cases, power-down current | 5 cases, 20 nA | 5 cases, 0.48 nA | fast | met |
-| trim code over 30 seeds | 1 to 30 | 4 to 31 | typ, seed 1 | missed, pending |
-| error after trim over 30 seeds | +-3 C | -7.65 to 2.63 C | typ, seed 1 | missed, pending |
-| untrimmed VTEMP at 27 C, 30 seeds (stretch, no limit) | | -15.8 to 13.6 C, mean +-3 sigma | typ | printed |
+| trim code over 30 seeds (`make trim_seeds`) | 1 to 30 | 4 to 31 | typ, seed 1 | missed, pending |
+| error after trim over 30 seeds (`make trim_seeds`) | +-3 C | -7.65 to 2.63 C | typ, seed 1 | missed, pending |
+| untrimmed VTEMP at 27 C, 30 seeds (no limit) | | -15.8 to 13.6 C, mean +-3 sigma | typ | printed by `make trim_seeds` |
 | model trim rows, model agreement, logic bench and flow | | not built | | pending |
 
 The seeded trim figures are from `signoff sim signoff/thermo.toml trim27 --corner typ --samples 30` on the same
@@ -137,7 +137,8 @@ and 10 us cases were read from their waveforms with `benches/figures.py`. The li
 The typical transfer (`benches/transfer.json`) is 14.071 mV/C through 1.1872 V at 27 C, from the tempco
 bench at typical (`make transfer`, extracted core).
 
-Rows not met stand in `signoff/pending` with their reason and figure. The two seeded trim rows miss on one
+Rows not met stand in `signoff/pending` with their reason and figure. The one-point trim over 30 seeds runs
+outside CI as `make trim_seeds`, because its 120 settled runs take about three hours of CPU; it misses on one
 seed of 30: seed 1 draws a core Delta VBE 3.4 mV low, about 3.4 sigma of the 8 : 64 pair, and needs a code
 above 31 (`doc/failure_trim_seeds.md`). The wake benches run the sequencer's gate-level netlist in Icarus
 through d_cosim, because the kit cells at transistor level stop ngspice at the reset release
@@ -166,5 +167,7 @@ everything that failed is listed in `signoff/pending`.
 transfer row compare against, from a typical tempco run. `make seq` regenerates the sequencer netlist, and
 `make cosim` compiles its gate-level Verilog for the wake benches. `make layout` draws the core into
 `build/layout/` and extracts bgr_core there, `make pictures` redraws the layout pictures in `doc/`, and
+`make trim_seeds` runs the one-point trim over 30 seeds at typical (outside CI, results in
+`doc/failure_trim_seeds.md`), and
 `make crossings` runs each block's shortest bench at the supply and process crossings that the corners miss
 (outside CI; results in `doc/crossings.md`).

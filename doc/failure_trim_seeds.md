@@ -46,6 +46,9 @@ copy of the run folder) brings VBG back to within 3 mV, so the draw is the HBTs'
 8 : 64 pair's 1.0 mV, which 300 seeds of the pair alone showed to be Gaussian. The row holds every seed,
 so one such draw is enough to miss it.
 
+The 30-seed run is now `make trim_seeds`, outside CI: at about 320 s of CPU a seed (search and three
+trimmed runs, typ, by hand) it took a quarter of CI's time, and it stands in `signoff/pending` as `trim_seeds`.
+
 The third attempt is still to be made. A larger array cuts the error only as the square root of its count;
 swapping the roles of the units each chopper period (dynamic element matching of Q1 among Q2's units)
 would average it out, at the cost of a rotation counter and switches in the core's emitter paths.

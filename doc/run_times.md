@@ -81,3 +81,28 @@ run, the start-up bench starts its longest case first, and whole, tempco, trim27
 startup_stress have limits of 90, 60, 60, 150 and 90 minutes. CI wall time is now about two hours, four
 times the 30-minute target; the wake benches and the 30-seed trim run are what a shorter CI would have to
 move to a make target.
+
+That `.ci/run` of c7b525d in a fresh clone had not ended after two hours: the settled benches and the 30-seed
+trim run, queued after them, kept the wake benches waiting, and the CI of that commit stopped at its limit.
+Single `signoff sim` runs at typ of the same tree, one bench each with at most eight ngspice processes on
+the machine, gave these CPU times:
+
+| bench | simulated | CPU time |
+|---|---|---|
+| whole | 1.09 ms | 1161 s |
+| startup, three cases | 0.87, 0.90 and 1.95 ms | 4128 s, with the 1 ms ramp stalled once at 517 us |
+| startup_stress, two cases | 0.90 and 0.30 ms | 1249 s |
+| tempco, five temperatures | 5 x 0.20 ms | 548 s, with -40 C stalled once at 9 us |
+| trim27, nominal | 0.20 ms and 3 x 0.14 ms | 322 s |
+| loopstep | 0.28 ms | 131 s |
+
+The wake runs take about 1070 s of CPU a simulated millisecond and the settled ones about 540 s. Two changes
+to the solver were tried on the first 150 us of the typical whole-circuit deck and left out: KLU in place of
+Sparse took 580 s against 183 s, with 22228 timepoints against 17164 (it was 15 % faster on a settled deck),
+and 1 ns edges on the sequencer's output bridges in place of 100 ps saved 2 % of the timepoints.
+
+What changed instead (commit 4fc5692): the trim over 30 seeds, about 120 settled runs and a quarter of CI's
+CPU time, is now `make trim_seeds`; `whole` ends at 1010 us, after the last READY time that the wake row can
+pass; the 1 ms VDD ramp case ends at 1.7 ms, 120 us after the latest READY of the earlier runs (1580 us at
+slow). A model of signoff's queue with these times, 20 % more at slow and fast, gave about 90 minutes on 8
+cores, the 1 ms ramp case ending last.

@@ -65,9 +65,10 @@ with the first sizes.
 `benches/trim27.py` wakes the macro at 27 C, steps the code from 16 to 0 to 31 inside one transient, picks
 the nearest code to the typical transfer's 27 C value, and then runs the trimmed macro at -40, 27 and 85 C.
 Besides the code and the errors after trim it prints VTEMP at code 16 (`vtemp16_mV`) and its distance from the
-typical transfer in C (`untrimmed_error_C`). Three project rows judge 30 seeds at typical: `trim_code_seeds`
-(code 1 to 30), `temp_error_seeds` (+-3.0 C at all three temperatures) and the stretch row `untrimmed_spread`
-(mean +-3 sigma).
+typical transfer in C (`untrimmed_error_C`). `make trim_seeds` runs it over 30 seeds at typical, outside CI for
+its length; the code must lie in 1 to 30 and the error within +-3.0 C at all three temperatures for every seed.
+Before commit 4fc5692 these were the project rows `trim_code_seeds`, `temp_error_seeds` and
+`untrimmed_spread` of `signoff/thermo.toml`.
 
 `signoff sim signoff/thermo.toml trim27 --corner typ -j 2 --out build/signoff/vtemp_trim27`, schematic blocks
 with the bandgap core and loop amplifier extracted (capacitance only), run in a frozen copy of the tree
