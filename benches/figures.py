@@ -187,8 +187,9 @@ def startup(cases, begin=5e-6):
         started[case] = at_point and ready >= settled
         print(f"case_{case} = {int(started[case])}")
 
-    if {"pd", "vdd_fast", "vdd_slow"} <= started.keys():
-        show("cases_started", int(started["pd"]) + int(started["vdd_fast"] and started["vdd_slow"]))
+    if {"pd", "vdd_fast"} <= started.keys():
+        ramps = started["vdd_fast"] and started.get("vdd_slow", True)
+        show("cases_started", int(started["pd"]) + int(ramps))
     for case in ("dvdd_last", "low_current"):
         if case in started:
             show(f"{case}_started", int(started[case]))

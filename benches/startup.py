@@ -20,6 +20,9 @@ CASES = (
     ("dvdd_last", 3, 10e-6, 900e-6),
     ("low_current", 4, 10e-6, 300e-6),
 )
+# The 1 ms ramp runs at the slow and fast corners only, the ends for the VDD-present threshold and the
+# detector, because at typ it is the longest run of the whole sign-off.
+SLOW_RAMP_CORNERS = ("slow", "fast")
 LOW_CURRENT = 0.5e-6
 HOLD_UNTIL = 45e-6
 
@@ -79,6 +82,8 @@ def main():
     unknown = sorted(set(names) - {name for name, *_ in CASES})
     if unknown:
         sys.exit(f"startup: no case named {', '.join(unknown)}")
+    if setting("CORNER") not in SLOW_RAMP_CORNERS:
+        names = [name for name in names if name != "vdd_slow"]
     cases = [case for case in CASES if case[0] in names]
     folder = Path(setting("DIR"))
     # The compiled sequencer is copied beside the decks and named there without a path, because ngspice folds
