@@ -106,3 +106,9 @@ CPU time, is now `make trim_seeds`; `whole` ends at 1010 us, after the last READ
 pass; the 1 ms VDD ramp case ends at 1.7 ms, 120 us after the latest READY of the earlier runs (1580 us at
 slow). A model of signoff's queue with these times, 20 % more at slow and fast, gave about 90 minutes on 8
 cores, the 1 ms ramp case ending last.
+
+`.ci/run` on commit 4fc5692, in a fresh clone with an empty HOME, took 6012 s (100 minutes) and ended
+SIGNOFF OPEN with exit 0; the typical 1 ms ramp case, stalled once at 517 us and run again, ended last.
+With that case left to slow and fast (commit 3945027, R6 names those corners), `.ci/run` in a fresh clone
+with an empty HOME took 4727 s (79 minutes) and ended SIGNOFF OPEN with exit 0, 108 tests passed and both
+drawn-block configurations SIGNOFF PASS.
