@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 LAYOUT_GDS = build/layout/bgr_core.gds build/layout/chop_ota.gds
 CORE_NETLIST = build/layout/bgr_core.spice
 
-.PHONY: all deps seq cosim layout pictures whole test transfer trim_seeds crossings clean
+.PHONY: all deps seq cosim layout pictures whole test transfer trim_seeds crossings flow model_records noise plots clean
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
@@ -61,6 +61,28 @@ crossings: deps seq layout
 # the one-point trim over 30 seeds at typical, outside CI for its length (doc/failure_trim_seeds.md)
 trim_seeds: deps seq cosim layout
 	signoff sim $(CONFIG) trim27 --corner typ --samples 30 --out build/signoff/trim_seeds
+
+# the model over temperature and every code at each corner, into doc/model_records.md
+# signoff sim exits 1 at slow and fast because model_agreement, a typical row, has no figure there, so its
+# status is not used; model_records.py then needs every corner's parameter package and all its records.
+model_records: deps seq cosim layout
+	for corner in typ slow fast; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/records/model_runs/$$corner; done; true
+	python3 benches/model_records.py build/records/model_runs build/records/model doc/model_records.md
+
+# the unchopped loop's VTEMP noise at typical, the datasheet's estimate
+noise: deps
+	signoff sim $(CONFIG) noise --corner typ
+
+# the datasheet's curves from a full run's folders, the model records and the flow
+SPEC ?= build/signoff/thermo/spec
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots.py $(SPEC) build/records/model build/flow doc
+
+# seq through the kit's stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON_EXE) flow/run.py
 
 transfer: deps seq
 	mkdir -p build

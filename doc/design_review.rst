@@ -21,7 +21,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - VBE measured in a by-hand run of the core with ideal bias currents (schematic, typical: 0.708 V at
        5 uA, -1.26 mV/K); R2/R1 of 12 to 7 units (14 to 7 since Q1 became eight units), G = 11,
        VREF at 0.695 of VBG and a 0.92 mV tap set from that run.
-     - ``tempco`` at every corner; ``trim_units``; the model's trim rows are not built.
+     - ``tempco`` at every corner; ``trim_units``; the ``model`` bench's trim rows at every corner, from
+       the model with its taps, VBE and VBG taken from block runs at each corner.
    * - R2
      - A slow filter pole in a discrete-time loop rings or diverges.
      - function
@@ -48,8 +49,9 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - With PD low, a VDD ramp leaves the sequencer unreset and READY early.
      - function
      - The sequencer is reset while VDD_OK is low; the start-up detector acts whenever the macro is awake.
-     - Icarus cases with PD never asserted (``tests/test_seq.py``); ``startup`` with PD low, a 10 us VDD ramp
-       at every corner and a 1 ms ramp at slow and fast.
+     - Icarus cases with PD never asserted (``tests/test_seq.py``, and the ``supply_ramp`` case of ``seqtb``
+       around the model); ``startup`` with PD low, a 10 us VDD ramp at every corner and a 1 ms ramp at slow
+       and fast.
    * - R7
      - The level shifter does not flip at ss, -40 C, 1.08 V in, 3.6 V out.
      - function
@@ -59,8 +61,11 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Sequencer leakage with decaps breaks the power-down row.
      - binding row
      - Fill cells only, one clock gate at the pin. The flops still leaked 360 nA at fast in simulation, so the
-       sequencer's supply is switched off under PD by ``logic_switch``.
-     - ``pd`` at fast.
+       sequencer's supply is switched off under PD by ``logic_switch``. The flow (``flow.md``) fills with
+       sg13g2_fill_1 and _2 only, at 74 % utilisation.
+     - ``pd`` at fast, on the Yosys kit-cell netlist. The routed netlist's clock and port buffers are not in
+       it; their leakage would pass through ``logic_switch``, which is off under PD, but that was not
+       simulated.
    * - R9
      - Switch injection at GATE ripples VTEMP.
      - binding row
@@ -69,7 +74,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R10
      - About 170 settled transients exceed the CI target.
      - CI time
-     - Settled runs start from the wake preset and last 200 us; the 30-seed trim run is a make target.
+     - Settled runs start from the wake preset and last 200 us; the 30-seed trim run and the model's long
+       records are make targets; the model bench runs its five transistor runs beside its block runs.
      - CI wall time in ``doc/run_times.md``.
    * - R11
      - The kit-cell sequencer at transistor level stops ngspice within 5 us of PD falling, so the whole circuit

@@ -77,82 +77,83 @@ code against the typical transfer below.
 
 ## Results
 
-The figures below come from the bench run folders of the `.ci/run` of commit ce0c874 in a fresh clone with an
-empty HOME. That run has no verdict: it was stopped by hand at 05:11, with its 30-seed trim run still going,
-after two of its benches had run past their time limits (below). Every figure comes from a simulation with bgr_core and chop_ota extracted from `layout/core.py`
-(capacitance only) and every other block as its schematic. "Worst at" names the worst corner or seed.
+`DATASHEET.md` holds the electrical table, the typical curves and the application notes; the tables below
+are the same as its own. **CI** is the `.ci/run` of commit 3945027 in a fresh clone with an empty HOME, whose
+circuits, benches and layout are those of this tree; **by hand** is one `signoff sim signoff/thermo.toml
+BENCH --corner C` on this tree. "Core extracted" means bgr_core and chop_ota extracted from their layout,
+capacitance only, with every other block as its schematic.
 
-| row | limit | result | worst at | status |
-|---|---|---|---|---|
-| temperature error after trim at 27 C, -40 to 85 C | +-3.0 C | 1.24 C | typ (codes 17, 18, 15 at typ, slow, fast) | met |
-| sensitivity before trim | 13.58 to 14.42 mV/C | 14.011 to 14.101 mV/C | slow, fast | met; fast from a by-hand run (below) |
-| fresh typical fit against the committed transfer | +-0.1 C | -0.0005 C | typ | met |
-| loop offset, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.126 to -0.056 mV (unchopped -4.57 to 3.61 mV) | slow | met |
-| loop offset at CLK duty 49 and 51 %, two seeds | +-0.3 mV | -0.200 to 0.033 mV | slow, 49 %, seed 8 | met (by hand, `doc/clock_duty.md`) |
-| VTEMP ripple, 30 seeds at every corner | 1.0 mV pp | 0.177 mV pp (slow 0.174, fast 0.185) | fast | met |
-| active current | 300 uA | 105.6 uA | typ | met |
-| power-down current | 200 nA | 11.6 nA | fast | met |
-| outputs in power-down | 1 mV | 0.016 mV | fast | met |
-| bandgap loop step overshoot | 20 % | 7.8 % | fast | met |
-| VTEMP stage phase margin | 45 deg | 84.1 deg | fast | met |
-| trim step with tap mismatch, 30 seeds | 0.8 C | 0.790 C | typ | met |
-| trim span with tap mismatch, 30 seeds | 24 C | 24.30 C | typ | met |
-| level shifter at ss, -40 C, 1.08 V to 3.6 V | flips, 50 ns duty | flips, 4.9 ns | slow crossing | met |
-| level shifter at ff, 85 C, 1.32 V to 2.7 V | flips, 50 ns duty | flips, 7.9 ns | fast crossing | met |
-| chopper non-overlap | 10 ns | 13.4 ns | fast | met |
-| downshift cases, power-down current | 5 cases, 20 nA | 5 cases, 0.48 nA | fast | met |
-| trim code over 30 seeds (`make trim_seeds`) | 1 to 30 | 4 to 31 | typ, seed 1 | missed, pending |
-| error after trim over 30 seeds (`make trim_seeds`) | +-3 C | -7.65 to 2.63 C | typ, seed 1 | missed, pending |
-| untrimmed VTEMP at 27 C, 30 seeds (no limit) | | -15.8 to 13.6 C, mean +-3 sigma | typ | printed by `make trim_seeds` |
-| model trim rows, model agreement, logic bench and flow | | not built | | pending |
+| parameter | conditions | limit | result | worst at | run | source |
+|---|---|---|---|---|---|---|
+| temperature error after trim | one-point trim at 27 C, -40 to 85 C, against the typical transfer | +-3.0 C | 1.24 C (codes 17, 18, 15) | typ | CI | core extracted |
+| sensitivity before trim | code 16, fit through -40, 27 and 85 C | 13.58 to 14.42 mV/C | 14.011 to 14.101 mV/C | slow, fast | CI | core extracted |
+| loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.137 to -0.028 mV | slow | CI | core extracted |
+| loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.39 to 4.62 mV | slow | CI | core extracted |
+| VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.185 mV pp | fast, seed 8 | CI | core extracted |
+| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 820 us | every corner | CI | core extracted |
+| READY after settling | READY less the time VTEMP settles | at least 0 | 400 us | slow | CI | core extracted |
+| active current | from VDD, running | 300 uA | 105.6 uA | typ | CI | core extracted |
+| power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
+| outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.015 mV | fast | CI | core extracted, kit-cell sequencer |
+| trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | by hand | model |
+| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.16 C | fast | by hand | model |
+| trim reversals | steps not in the direction of the others | 0 | 0 | every corner | by hand | model |
+| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.195 mV | typ | by hand | model and core extracted |
+| function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.46 C | typ | CI | core extracted |
+| function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.05 to 1.77 C | fast | CI | core extracted |
+| bandgap loop stability | overshoot of the period-averaged step response | 20 % | 7.8 % | fast | CI | core extracted |
+| VTEMP stage stability | phase margin with the ADC load | at least 45 deg | 84.1 deg | fast | CI | core extracted |
+| start-up | PD falling; VDD ramps of 10 us and 1 ms with PD low | 2 cases | 2 cases | every corner | CI | core extracted |
+| sequencer bench | wake, PD pulses, VDD drops, VDD ramp with PD low | 0 failures | 0 | | by hand | model and RTL |
+| reset test | outputs unknown after reset, from unknown registers | 0 | 0 | | by hand | model and RTL |
+| routing | violations after detailed routing | 0 | 0 | | by hand | routed sequencer |
+| setup slack | slow and fast, 5 % derate | at least 0 | 7.68 ns | slow | by hand | routed sequencer |
+| hold slack | slow and fast, 5 % derate | at least 0 | 0.138 ns | fast | by hand | routed sequencer |
+| stretch: temperature error | as above | +-1.5 C | 1.24 C | typ | CI | core extracted |
+| stretch: loop offset | as above | +-0.1 mV | -0.137 mV, missed | slow | CI | core extracted |
 
-The seeded trim figures are from `signoff sim signoff/thermo.toml trim27 --corner typ --samples 30` on the same
-tree, by hand, and the duty row's from `signoff sim signoff/thermo.toml offset_duty --corner slow --samples 2
---at duty=0.49,0.51`. In that `.ci/run` the tempco bench at fast stalled twice at 9 us at 85 C and its third
-attempt was stopped by the bench's 30-minute limit, so it had no figure there. The bench now runs each
-temperature as its own ngspice run, so a stall repeats only that temperature, and has 60 minutes (as has
-`trim27`); see `doc/run_times.md`. Run so by hand at fast (`signoff sim signoff/thermo.toml tempco --corner
-fast`), it stalled once at 85 C, completed on its second attempt there and gave 14.101 mV/C.
+| parameter | conditions | limit | result | worst at | run | source |
+|---|---|---|---|---|---|---|
+| typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | 0.002 C | typ | CI | core extracted |
+| loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.200 mV | slow, 49 % | CI | core extracted |
+| trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
+| trim span with tap mismatch | 30 seeds | at least 24 C | 24.30 C | typ, seed 28 | CI | schematic |
+| Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.019 V | fast | CI | core extracted |
+| start-up with DVDD last | VDD up, PD low, DVDD ramping | 1 case | 1 | every corner | CI | core extracted |
+| start-up from the low-current point | GATE held 40 us, then let go | 1 case | 1 | every corner | CI | core extracted |
+| level shifter | follows 125 kHz both ways; duty error | flips; 50 ns | flips; 6.8 ns | slow | CI | schematic |
+| level shifter, ss, -40 C, 1.08 V in, 3.6 V out | as above | flips; 50 ns | flips; 4.9 ns | slow crossing | CI | schematic |
+| level shifter, ff, 85 C, 1.32 V in, 2.7 V out | as above | flips; 50 ns | flips; 7.9 ns | fast crossing | CI | schematic |
+| VDD detector | VDD and DVDD ramps, PD pulse: OK only with both supplies | 5 cases | 5 | every corner | CI | schematic |
+| VDD detector in power-down | supply current | 20 nA | 0.48 nA | fast | CI | schematic |
+| chopper phases | gap between phases | at least 10 ns | 13.4 ns | fast | CI | schematic |
+| chopper phases | slowest 10-90 % edge into 150 fF | 5 ns | 1.82 ns | slow | CI | schematic |
 
-The wake figures come from `whole` in the same `.ci/run` (PD falls at 5 us) and the start-up cases from
-`startup` and `startup_stress` there.
+The one-point trim over 30 seeds at typical (`make trim_seeds`) is not met: its codes run 4 to 31 and its
+errors after trim -7.65 to 2.63 C, because seed 1 draws a core Delta VBE 3.4 mV low and needs a code above 31
+(`doc/failure_trim_seeds.md`). It stands in `signoff/pending`, with its two attempts. The wake benches run
+the sequencer's gate-level netlist in Icarus through d_cosim, because the kit cells at transistor level stop
+ngspice at the reset release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the
+logic switch stay at transistor level, and the power-down bench keeps the kit cells too. The settled benches
+start from the wake preset (`doc/failure_preset_operating_point.md`).
 
-| figure | typ | slow | fast |
-|---|---|---|---|
-| VTEMP settled within 1.4 mV after PD falls | 316 us | 420 us | 260 us |
-| READY after PD falls | 820 us | 820 us | 820 us |
-| READY after VTEMP settled (row: at least 0) | 504 us | 400 us | 560 us |
-| lowest O1, the loop amplifier's Miller node (row: above -0.3 V) | -0.019 V | -0.017 V | -0.019 V |
-| settled VTEMP, code 16, and its error (row: +-3 C at typ, +-12 C) | 1.1815 V, -0.46 C | 0.2354 V, -1.05 C | 2.0249 V, 1.77 C |
-| start-up, PD falling: READY margin | 504 us | 400 us | 560 us |
-| start-up, 10 us VDD ramp: READY after the ramp starts, margin | 820, 600 us | 828, 576 us | 828, 656 us |
-| start-up, 1 ms VDD ramp: READY after the ramp starts, margin | no figure (below) | 1580, 376 us | 1508, 312 us |
-| start-up, DVDD last: READY, margin | 828, 504 us | 828, 392 us | 828, 616 us |
-| start-up from the low-current point (GATE held 40 us) | reached | reached | reached |
+The real-number model and its benches are described in `doc/model.md`, its long records in
+`doc/model_records.md`, and the sequencer's trip through OpenROAD in `doc/flow.md`. Planted faults, each a
+patch that signoff applies to a copy:
 
-At typ the 1 ms VDD ramp case stalled once at 517 us, started again with the 0.1 fF shunt and was stopped
-by the bench's 90-minute limit before it ended, so that `.ci/run` has no `cases_started` at typ; its PD
-and 10 us cases were read from their waveforms with `benches/figures.py`. The limit is now 150 minutes.
-
-The typical transfer (`benches/transfer.json`) is 14.071 mV/C through 1.1872 V at 27 C, from the tempco
-bench at typical (`make transfer`, extracted core).
-
-Rows not met stand in `signoff/pending` with their reason and figure. The one-point trim over 30 seeds runs
-outside CI as `make trim_seeds`, because its 120 settled runs take about three hours of CPU; it misses on one
-seed of 30: seed 1 draws a core Delta VBE 3.4 mV low, about 3.4 sigma of the 8 : 64 pair, and needs a code
-above 31 (`doc/failure_trim_seeds.md`). The wake benches run the sequencer's gate-level netlist in Icarus
-through d_cosim, because the kit cells at transistor level stop ngspice at the reset release
-(`doc/failure_ngspice_stall.md`); every analog block, level shifter and the logic switch stay at transistor
-level, and the power-down bench keeps the kit cells too. The settled benches start from the wake preset
-(`doc/failure_preset_operating_point.md`). The macro's benches feed VDD and DVDD through 1 ohm with 100 pF
-of decoupling.
+| fault | patch | caught by |
+|---|---|---|
+| a trim unit drawn at twice its length | `tests/faults/trim_unit_length.patch` | `trim_unit_step` |
+| one HBT of the array map given to Q2 in place of Q4 | `tests/faults/bgr_core_npn_grid.patch` | LVS of `signoff/bgr_core.toml` |
+| the start-up window one period long | `tests/faults/seq_window_long.patch` | `logic_bench` (`seqtb`) |
+| the switches of taps 16 and 17 swapped | `tests/faults/trim_switch_swap.patch` | `trim_monotonic` (`model`) |
 
 ## Sign-off
 
 The project needs `signoff`, the installed sign-off command, and the IHP SG13G2 kit under `$PDK_ROOT`,
 ngspice 45 with its d_cosim code model and Icarus library (`ivlng.so`), Yosys, Icarus Verilog, KLayout
-with its Python module (`$PYTHON_EXE`, default `python3`), and Magic and Netgen, which signoff runs for LVS
-and extraction.
+with its Python module (`$PYTHON_EXE`, default `python3`), Magic and Netgen, which signoff runs for LVS
+and extraction, and OpenROAD with its stock flow in `$FLOW_HOME` for the sequencer.
 `signoff run signoff/thermo.toml` simulates every bench at every corner and holds each figure to the
 specification; `signoff run signoff/bgr_core.toml` and `signoff/chop_ota.toml` check the drawn blocks.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -163,11 +164,20 @@ everything that failed is listed in `signoff/pending`.
     make whole      # the whole circuit at typical, printing its results
     make test       # the project's tests, then signoff run on every configuration
 
-`make transfer` rewrites `benches/transfer.json`, the typical transfer that the trim search and the
-transfer row compare against, from a typical tempco run. `make seq` regenerates the sequencer netlist, and
-`make cosim` compiles its gate-level Verilog for the wake benches. `make layout` draws the core into
-`build/layout/` and extracts bgr_core there, `make pictures` redraws the layout pictures in `doc/`, and
-`make trim_seeds` runs the one-point trim over 30 seeds at typical (outside CI, results in
-`doc/failure_trim_seeds.md`), and
-`make crossings` runs each block's shortest bench at the supply and process crossings that the corners miss
-(outside CI; results in `doc/crossings.md`).
+Both install the Python packages they need and build the sequencer's netlist and the drawn core first.
+
+| command | what it does |
+|---|---|
+| `make seq` | regenerates the sequencer's kit-cell netlist `analog/seq.spice` from the RTL |
+| `make cosim` | compiles the sequencer's gate-level Verilog for the wake benches |
+| `make layout` | draws the core into `build/layout/` and extracts bgr_core there |
+| `make pictures` | redraws the layout pictures in `doc/` |
+| `make flow` | takes the sequencer through the stock OpenROAD flow into `build/flow` (`doc/flow.md`) |
+| `make model_records` | runs the model over -40 to 85 C and every code at each corner (`doc/model_records.md`) |
+| `make noise` | the `.noise` estimate of VTEMP at typical |
+| `make plots` | redraws the datasheet's curves in `doc/` from recorded runs |
+| `make transfer` | rewrites `benches/transfer.json`, the typical transfer, from a typical tempco run |
+| `make trim_seeds` | the one-point trim over 30 seeds at typical (`doc/failure_trim_seeds.md`) |
+| `make crossings` | each block's shortest bench at the supply and process crossings that the corners miss (`doc/crossings.md`) |
+
+`make pictures` and the last six run outside CI, for their length or because they write into `doc/`.

@@ -49,6 +49,15 @@ so one such draw is enough to miss it.
 The 30-seed run is now `make trim_seeds`, outside CI: at about 320 s of CPU a seed (search and three
 trimmed runs, typ, by hand) it took a quarter of CI's time, and it stands in `signoff/pending` as `trim_seeds`.
 
-The third attempt is still to be made. A larger array cuts the error only as the square root of its count;
-swapping the roles of the units each chopper period (dynamic element matching of Q1 among Q2's units)
-would average it out, at the cost of a rotation counter and switches in the core's emitter paths.
+The third attempt has not been made. The error is Q1's and Q2's area draw, 1.0 mV sigma on Delta VBE, and
+VBG carries it as Delta VBE's relative error times about 0.36 V. With five bits and steps of at most
+0.8 C the trim can't span more than 24.8 C, so seed 1 (16.5 C out) is reached only by cutting that relative
+error by about 1.4 times. Three ways were weighed:
+
+| change | effect on the relative error | cost |
+|---|---|---|
+| twice the array (Q1 of 16 units, Q2 of 128) | 1.41 times smaller | 72 more HBTs in every bench; with 120 instead of 25 the wake runs took 1.5 times their CPU, and CI has no room for it |
+| Q1 run at four times Q2's current | Delta VBE 90 mV instead of 54 mV, 1.67 times smaller | a new core current plan, R1, R2 and layout, and every row run again; the mirror's ratio error enters Delta VBE |
+| Q1's role rotated among the 72 units each chopper period | averaged out over a rotation | switches in the emitter paths, whose drop at 5 uA must match to 0.1 mV, and a rotation counter |
+
+The second is the likely third attempt.
