@@ -73,8 +73,8 @@ def main():
         package = folder / "thermo_parameters.sv"
         if not package.is_file():
             raise MeasureError(f"no parameter package at {package}; run the model bench at {corner} first")
-        output = simulate_model(folder, package, HERE / "model_records_tb.sv", "model_records_tb",
-                                [("SUPPLY", supplies[corner])])
+        output = simulate_model(folder, package, HERE / "model_tb.sv", "model_tb",
+                                [("SUPPLY", supplies[corner]), ("RECORDS", 1)], name="model_records")
         table = records(output)
         lines = ["temperature,code,vtemp"]
         lines += [f"{temperature:g},{code},{vtemp:.9f}" for (temperature, code), vtemp in sorted(table.items())]

@@ -2,6 +2,7 @@
 
 module model_tb;
     parameter real SUPPLY = 3.3;
+    parameter bit RECORDS = 1'b0;
 
     localparam realtime PERIOD = 8000.0;
     localparam int SETTLE_PERIODS = int'($ceil(40.0 * thermo_parameters::SETTLING_TIME_NS / PERIOD)) + 1;
@@ -27,6 +28,15 @@ module model_tb;
         #(PERIOD / 4);
     endtask
 
+    task automatic record(real temperature);
+        TEMPERATURE = temperature;
+        for (int code = 0; code < 32; code++) begin
+            T = code[4:0];
+            settle();
+            $display("record %.1f %0d %.9f", TEMPERATURE, code, VTEMP);
+        end
+    endtask
+
     initial begin
         // The registers start unknown and clear on the edge of PD, as in the macro's first power-down.
         #(PERIOD / 8) PD = 1'b1;
@@ -41,6 +51,14 @@ module model_tb;
         disable fork;
         if (READY !== 1'b1) begin
             $display("model_tb: READY did not rise within %0d periods", WAKE_LIMIT);
+            $finish;
+        end
+
+        // every code at -40 to 85 C and at 27 C
+        if (RECORDS) begin
+            for (int step = 0; step <= 25; step++)
+                record(-40.0 + 5.0 * step);
+            record(27.0);
             $finish;
         end
 

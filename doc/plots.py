@@ -9,6 +9,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import MeasureError, read_waves
+from meas.waves import read_text
+
 CORNERS = ("typ", "slow", "fast")
 GRID_TEMPERATURES = tuple(range(-40, 90, 5))
 TRIM_TEMPERATURE = 27
@@ -17,7 +22,7 @@ MID_CODE = 16
 SLOPE = 14.0e-3
 WHOLE_DECK = Path(__file__).resolve().parent.parent / "benches" / "whole.sp"
 ROUTED = "reports/ihp-sg13g2/seq/base/final_routing.webp.png"
-WHOLE_VECTORS = ("v(vtemp)", "v(ready)", "v(vbg)", "v(xdut.xanalog.xota.o1)")
+WHOLE_VECTORS = ("vtemp", "ready", "vbg", "o1")
 SAMPLES = 30
 OFFSET_LIMIT_MV = 0.3
 FIGURE_SIZE = (6.4, 4.0)
@@ -34,15 +39,7 @@ def nominal(temperature):
 
 
 def read_lines(path):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise PlotError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise PlotError(f"{path}: {error.strerror}") from None
-    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    lines = [(number, line.strip()) for number, line in enumerate(read_text(path).splitlines(), 1) if line.strip()]
     if not lines:
         raise PlotError(f"{path}: empty file")
     return lines
@@ -89,36 +86,6 @@ def read_model(path):
             if (float(temperature), code) not in table:
                 raise PlotError(f"{path}: no row for {temperature} C, code {code}")
     return table
-
-
-def read_waves(path, vectors):
-    lines = read_lines(path)
-    tokens = lines[0][1].split()
-    if not all(re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?", token) for token in tokens):
-        # wrdata writes a header of vector names only when wr_vecnames is set
-        names = [token.lower() for token in tokens[1::2]]
-        if names != list(vectors) or any(token != tokens[0] for token in tokens[::2]):
-            raise PlotError(f"{path}:{lines[0][0]}: header {' '.join(tokens)!r} does not name {' '.join(vectors)}")
-        lines = lines[1:]
-    width = 2 * len(vectors)
-    rows = []
-    for line_number, line in lines:
-        fields = line.split()
-        where = f"{path}:{line_number}"
-        if len(fields) != width:
-            raise PlotError(f"{where}: {len(fields)} columns, expected {width} (time and value for each vector)")
-        rows.append([number(field, where) for field in fields])
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two time points")
-    data = np.array(rows)
-    time = data[:, 0]
-    for column in range(2, width, 2):
-        if not np.array_equal(time, data[:, column]):
-            raise PlotError(f"{path}: time column {column + 1} differs from column 1")
-    falling = np.flatnonzero(np.diff(time) < 0)
-    if falling.size:
-        raise PlotError(f"{path}:{lines[falling[0] + 1][0]}: time decreases")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(vectors)}
 
 
 def read_offset(path):
@@ -183,9 +150,9 @@ def plot_trim(models, path):
 def plot_wake(time, waves, falls, path):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE, dpi=DPI, gridspec_kw={"height_ratios": [3, 1]})
     microseconds = time * 1e6
-    upper.plot(microseconds, waves["v(vtemp)"], linewidth=1, label="VTEMP")
-    upper.plot(microseconds, waves["v(vbg)"], linewidth=1, label="VBG")
-    lower.plot(microseconds, waves["v(ready)"], "C2", linewidth=1, label="READY")
+    upper.plot(microseconds, waves["vtemp"], linewidth=1, label="VTEMP")
+    upper.plot(microseconds, waves["vbg"], linewidth=1, label="VBG")
+    lower.plot(microseconds, waves["ready"], "C2", linewidth=1, label="READY")
     for axis in (upper, lower):
         axis.axvline(falls * 1e6, color="k", linestyle=":", linewidth=1)
         axis.grid(alpha=0.3)
@@ -248,7 +215,8 @@ def main(arguments):
 
     # wake waveform
     whole_path = spec / "whole" / "typ" / "whole.txt"
-    time, waves = read_waves(whole_path, WHOLE_VECTORS)
+    waves = read_waves(whole_path, WHOLE_VECTORS)
+    time = waves["time"]
     falls = pd_falls()
     if time[-1] <= falls:
         raise PlotError(f"{whole_path}: the run ends at {time[-1] * 1e6:g} us, before PD falls")
@@ -280,5 +248,5 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except PlotError as error:
+    except (PlotError, MeasureError) as error:
         sys.exit(f"plots: {error}")

@@ -161,11 +161,14 @@ The 32-code trim sweep at 27 C, from the model:
 
 ![trim sweep](doc/curve_trim.png)
 
-Wake-up from PD at typical, from the whole-circuit run (`whole`, CI, core extracted):
+Wake-up from PD at typical, from the whole-circuit run (`whole`, CI, core extracted). PD falls at 5 us; VBG
+starts to rise about 65 us later, VTEMP is within 1.4 mV of its final value at 316 us, and READY rises at
+825 us:
 
 ![wake waveform](doc/curve_wake.png)
 
-Chopped loop offset over 30 seeds at slow (`offset`, CI, core extracted):
+Chopped loop offset over 30 seeds at slow (`offset`, CI, core extracted). The limit applies to the mean
++-3 sigma, drawn dotted:
 
 ![loop offset](doc/curve_offset_histogram.png)
 

@@ -86,7 +86,7 @@ no transistor runs, about 190 s. Most of it is the chopped offset run.
 
 `make model_records` runs the `model` bench at each corner and then `benches/model_records.py`, which runs
 the model with that corner's parameters over -40 to 85 C in 5 C steps and at 27 C, for all 32 codes
-(`benches/model_records_tb.sv`). It writes the records to `build/records/model/` and a summary with the
+(`benches/model_tb.sv` with RECORDS set). It writes the records to `build/records/model/` and a summary with the
 one-point trim at 27 C to `doc/model_records.md`. `make plots` draws the datasheet's VTEMP and trim curves
 from those records.
 
