@@ -112,3 +112,18 @@ SIGNOFF OPEN with exit 0; the typical 1 ms ramp case, stalled once at 517 us and
 With that case left to slow and fast (commit 3945027, R6 names those corners), `.ci/run` in a fresh clone
 with an empty HOME took 4727 s (79 minutes) and ended SIGNOFF OPEN with exit 0, 108 tests passed and both
 drawn-block configurations SIGNOFF PASS.
+
+The model, the sequencer's bench and the flow came next. Single `signoff sim` runs on commit 5243408, with
+at most two other benches on the machine, took:
+
+| bench | corners | wall time | processes |
+|---|---|---|---|
+| model | typ | 213 s | block runs, with the five transistor runs beside them |
+| model | slow, fast | about 190 s each | one ngspice or Icarus run at a time |
+| seqtb | typ only | 180 s | one |
+| flow | none of its own | 82 s | the flow with `NUM_CORES=2`, then OpenSTA |
+| noise | typ, by hand only | about 10 s | one |
+
+At typical the model bench ran its five transistor runs one after another at first and took 804 s; side by
+side with each other and with the block runs it takes 213 s. The two new faults rerun `seqtb` and the
+model bench at every corner after the benches, about four minutes of wall time at the end of the run.
