@@ -176,9 +176,9 @@ whole loop and the other blocks as schematics:
     signoff sim signoff/thermo.toml offset --corner typ --samples 0 -j 1 --out build/signoff/sym_offset
 
 gives -0.067 mV (offset_mv), against -0.362 mV with the drains routed to the bus field and
--0.014 mV with chop_ota as a schematic. Only this one corner without mismatch was run, not the 30
-seeds that the specification's limit names, and it was run on the earlier 5 x 5 npn array, not yet
-on the 10 x 12 one drawn now.
+-0.014 mV with chop_ota as a schematic, on the earlier 5 x 5 npn array. On the 10 x 12 array drawn now,
+the `model` bench's offset run at typ without mismatch gives -0.068 mV, and the 30 seeds at slow in the
+`.ci/run` of commit 3945027 gave -0.137 to -0.028 mV (mean +-3 sigma).
 
 One device too many or too few in Q4 moves dvbe_ratio by about 6% (ln 9/8 or ln 7/8 over ln 8),
 outside the window at every corner. The 80 dB keeps the static error between VA and VB under
