@@ -99,9 +99,11 @@ def settling_constant(folder):
 
 
 def loop_offset(folder):
-    """VB - VA of the running chopped loop, averaged over its last whole periods."""
-    run_until_complete(folder, "model_offset", lambda: deck_lines(HERE / "offset.sp"))
-    data = read_waves(folder / "offset.txt", ["error"])
+    """VB - VA of the running chopped loop, averaged over its last whole periods, run in its own folder."""
+    run = folder / "offset"
+    run.mkdir(exist_ok=True)
+    run_until_complete(run, "model_offset", lambda: deck_lines(HERE / "offset.sp"))
+    data = read_waves(run / "offset.txt", ["error"])
     _, means = period_averages(data["time"], data["error"], PERIOD, start=OFFSET_FROM)
     if means.size < 8:
         raise MeasureError(f"the offset run has {means.size} chopped periods, need 8")
@@ -111,9 +113,12 @@ def loop_offset(folder):
 def extract(folder):
     """Run the block decks in folder and write the model's parameter package there."""
     vdd, dvdd = float(setting("VDD")), float(setting("DVDD"))
-    for deck in ("model_blocks", "model_wake"):
-        run_until_complete(folder, deck, lambda: deck_lines(HERE / f"{deck}.sp"))
-    offset = loop_offset(folder)
+    # the chopped offset run, the longest, beside the block decks
+    with ThreadPoolExecutor(max_workers=1) as background:
+        chopped = background.submit(loop_offset, folder)
+        for deck in ("model_blocks", "model_wake"):
+            run_until_complete(folder, deck, lambda: deck_lines(HERE / f"{deck}.sp"))
+        offset = chopped.result()
 
     codes = read_waves(folder / "model_codes.txt", ["vbg", "vref"])
     taps = column(codes, "vref", 32) / codes["vbg"]

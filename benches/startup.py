@@ -104,9 +104,10 @@ def main():
         print(f"gate_hold_V = {gate:.6g}")
         extra["low_current"] = hold_lines(gate)
 
-    # each case in its own folder and ngspice process, two at a time, the longest first
-    # The bench holds one of signoff's workers, so more processes than two would crowd the others.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # each case in its own folder and ngspice process, all at once
+    # The bench holds one of signoff's workers but runs up to three processes, because it runs last, when
+    # most cores are idle, and at slow two cases after each other outlasted the 1 ms ramp by six minutes.
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         runs = {name: pool.submit(run_case, folder, cosim, name, case, ramp, stop, extra.get(name, []))
                 for name, case, ramp, stop in sorted(cases, key=lambda case: -case[3])}
         failed = []

@@ -79,8 +79,9 @@ gave the results below, schematic blocks with the bandgap core extracted (capaci
 With the trim picked at 27 C the model chooses codes 17, 18 and 15 at
 typ, slow and fast (`doc/model_records.md`), the codes that `trim27` picked on the transistors in CI.
 
-At typical the bench took 213 s of wall time, with up to six ngspice runs at once; at slow and fast, with
-no transistor runs, about 190 s. Most of it is the chopped offset run.
+The chopped offset run goes in its own folder beside the block decks. With it alone beside them the bench
+took 125 s of wall time at fast; at typical, with the five transistor runs as well, it took 213 s before
+the offset run was moved beside the block decks, and was not timed again after.
 
 ## Long records
 
