@@ -73,8 +73,8 @@ capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 85 C, best case).
 
 Every figure is the worst over the corners named, from the run named:
 
-- **CI** is the `.ci/run` of commit 3945027 in a fresh clone with an empty HOME. The circuits, benches and
-  layout have not changed since.
+- **CI** is the `.ci/run` of commit 1e6ba4a in a fresh clone with an empty HOME. Every figure it shares with
+  the `.ci/run` of commit 3945027, the source of the recorded curves below, was the same.
 - **by hand** is a single `signoff sim signoff/thermo.toml BENCH --corner C` of the bench on this tree.
 
 The source says what was simulated. "Core extracted" means bgr_core and chop_ota extracted from their
@@ -95,20 +95,20 @@ SystemVerilog model with parameters from block runs at the same corner.
 | active current | from VDD, running | 300 uA | 105.6 uA | typ | CI | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
 | outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.015 mV | fast | CI | core extracted, kit-cell sequencer |
-| trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | by hand | model |
-| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.16 C | fast | by hand | model |
-| trim reversals | steps not in the direction of the others | 0 | 0 | every corner | by hand | model |
-| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.195 mV | typ | by hand | model and core extracted |
+| trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
+| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.16 C | fast | CI | model |
+| trim reversals | steps not in the direction of the others | 0 | 0 | every corner | CI | model |
+| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.195 mV | typ | CI | model and core extracted |
 | function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.46 C | typ | CI | core extracted |
 | function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.05 to 1.77 C | fast | CI | core extracted |
 | bandgap loop stability | overshoot of the period-averaged step response | 20 % | 7.8 % | fast | CI | core extracted |
 | VTEMP stage stability | phase margin with the ADC load | at least 45 deg | 84.1 deg | fast | CI | core extracted |
 | start-up | PD falling; VDD ramps of 10 us and 1 ms with PD low | 2 cases | 2 cases | every corner | CI | core extracted |
-| sequencer bench | wake, PD pulses, VDD drops, VDD ramp with PD low | 0 failures | 0 | | by hand | model and RTL |
-| reset test | outputs unknown after reset, from unknown registers | 0 | 0 | | by hand | model and RTL |
-| routing | violations after detailed routing | 0 | 0 | | by hand | routed sequencer |
-| setup slack | slow and fast, 5 % derate | at least 0 | 7.68 ns | slow | by hand | routed sequencer |
-| hold slack | slow and fast, 5 % derate | at least 0 | 0.138 ns | fast | by hand | routed sequencer |
+| sequencer bench | wake, PD pulses, VDD drops, VDD ramp with PD low | 0 failures | 0 | | CI | model and RTL |
+| reset test | outputs unknown after reset, from unknown registers | 0 | 0 | | CI | model and RTL |
+| routing | violations after detailed routing | 0 | 0 | | CI | routed sequencer |
+| setup slack | slow and fast, 5 % derate | at least 0 | 7.68 ns | slow | CI | routed sequencer |
+| hold slack | slow and fast, 5 % derate | at least 0 | 0.138 ns | fast | CI | routed sequencer |
 | stretch: temperature error | as above | +-1.5 C | 1.24 C | typ | CI | core extracted |
 | stretch: loop offset | as above | +-0.1 mV | -0.137 mV, missed | slow | CI | core extracted |
 
@@ -161,13 +161,13 @@ The 32-code trim sweep at 27 C, from the model:
 
 ![trim sweep](doc/curve_trim.png)
 
-Wake-up from PD at typical, from the whole-circuit run (`whole`, CI, core extracted). PD falls at 5 us; VBG
+Wake-up from PD at typical, from the whole-circuit run (`whole`, `.ci/run` of 3945027, core extracted). PD falls at 5 us; VBG
 starts to rise about 65 us later, VTEMP is within 1.4 mV of its final value at 316 us, and READY rises at
 825 us:
 
 ![wake waveform](doc/curve_wake.png)
 
-Chopped loop offset over 30 seeds at slow (`offset`, CI, core extracted). The limit applies to the mean
+Chopped loop offset over 30 seeds at slow (`offset`, `.ci/run` of 3945027, core extracted). The limit applies to the mean
 +-3 sigma, drawn dotted:
 
 ![loop offset](doc/curve_offset_histogram.png)
@@ -226,6 +226,8 @@ largest unchopped offset gave -0.200 mV against the 0.3 mV limit. At 48 % that s
 
 ## Sign-off status
 
-`signoff run signoff/thermo.toml` ends SIGNOFF OPEN: every row above is met except the stretch loop offset
-(a stretch row, which gates nothing) and the 30-seed trim, which is listed in `signoff/pending`. The drawn
-blocks' own configurations end SIGNOFF PASS. `signoff run --release` ends as recorded in `README.md`.
+`signoff run signoff/thermo.toml --release`, run once on commit 5243408 in a fresh clone, ended SIGNOFF PASS:
+40 of 40 rows met and the three planted faults of that configuration caught. The drawn blocks' own
+configurations passed with `--release` too. The stretch loop offset row (0.1 mV) is missed at -0.137 mV and
+gates nothing. The one-point trim over 30 seeds is not met and is not a row of signoff; it stays open in
+`signoff/pending`.

@@ -78,9 +78,10 @@ code against the typical transfer below.
 ## Results
 
 `DATASHEET.md` holds the electrical table, the typical curves and the application notes; the tables below
-are the same as its own. **CI** is the `.ci/run` of commit 3945027 in a fresh clone with an empty HOME, whose
-circuits, benches and layout are those of this tree; **by hand** is one `signoff sim signoff/thermo.toml
-BENCH --corner C` on this tree. "Core extracted" means bgr_core and chop_ota extracted from their layout,
+are the same as its own. **CI** is the `.ci/run` of commit 1e6ba4a in a fresh clone with an empty HOME
+(6665 s, exit 0, SIGNOFF PASS on all three configurations); every figure it shares with the `.ci/run` of
+3945027 was the same. **by hand** is one `signoff sim signoff/thermo.toml BENCH --corner C` on this tree.
+"Core extracted" means bgr_core and chop_ota extracted from their layout,
 capacitance only, with every other block as its schematic.
 
 | parameter | conditions | limit | result | worst at | run | source |
@@ -95,20 +96,20 @@ capacitance only, with every other block as its schematic.
 | active current | from VDD, running | 300 uA | 105.6 uA | typ | CI | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
 | outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.015 mV | fast | CI | core extracted, kit-cell sequencer |
-| trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | by hand | model |
-| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.16 C | fast | by hand | model |
-| trim reversals | steps not in the direction of the others | 0 | 0 | every corner | by hand | model |
-| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.195 mV | typ | by hand | model and core extracted |
+| trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
+| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.16 C | fast | CI | model |
+| trim reversals | steps not in the direction of the others | 0 | 0 | every corner | CI | model |
+| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.195 mV | typ | CI | model and core extracted |
 | function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.46 C | typ | CI | core extracted |
 | function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.05 to 1.77 C | fast | CI | core extracted |
 | bandgap loop stability | overshoot of the period-averaged step response | 20 % | 7.8 % | fast | CI | core extracted |
 | VTEMP stage stability | phase margin with the ADC load | at least 45 deg | 84.1 deg | fast | CI | core extracted |
 | start-up | PD falling; VDD ramps of 10 us and 1 ms with PD low | 2 cases | 2 cases | every corner | CI | core extracted |
-| sequencer bench | wake, PD pulses, VDD drops, VDD ramp with PD low | 0 failures | 0 | | by hand | model and RTL |
-| reset test | outputs unknown after reset, from unknown registers | 0 | 0 | | by hand | model and RTL |
-| routing | violations after detailed routing | 0 | 0 | | by hand | routed sequencer |
-| setup slack | slow and fast, 5 % derate | at least 0 | 7.68 ns | slow | by hand | routed sequencer |
-| hold slack | slow and fast, 5 % derate | at least 0 | 0.138 ns | fast | by hand | routed sequencer |
+| sequencer bench | wake, PD pulses, VDD drops, VDD ramp with PD low | 0 failures | 0 | | CI | model and RTL |
+| reset test | outputs unknown after reset, from unknown registers | 0 | 0 | | CI | model and RTL |
+| routing | violations after detailed routing | 0 | 0 | | CI | routed sequencer |
+| setup slack | slow and fast, 5 % derate | at least 0 | 7.68 ns | slow | CI | routed sequencer |
+| hold slack | slow and fast, 5 % derate | at least 0 | 0.138 ns | fast | CI | routed sequencer |
 | stretch: temperature error | as above | +-1.5 C | 1.24 C | typ | CI | core extracted |
 | stretch: loop offset | as above | +-0.1 mV | -0.137 mV, missed | slow | CI | core extracted |
 
@@ -158,6 +159,20 @@ and extraction, and OpenROAD with its stock flow in `$FLOW_HOME` for the sequenc
 specification; `signoff run signoff/bgr_core.toml` and `signoff/chop_ota.toml` check the drawn blocks.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
+
+`signoff run --release` was run on commit 5243408 in a fresh clone, outside CI:
+
+| configuration | verdict | what it judged |
+|---|---|---|
+| `signoff/thermo.toml` | SIGNOFF PASS (6728 s) | spec, 40 of 40 rows; faults, 3 of 3 |
+| `signoff/bgr_core.toml` | SIGNOFF PASS | DRC, LVS, extraction, its row, its fault |
+| `signoff/chop_ota.toml` | SIGNOFF PASS | DRC, LVS, extraction, its row |
+
+Three things stand outside those verdicts. The stretch row on the loop offset (0.1 mV) is missed at -0.137
+mV; a stretch row gates nothing. The one-point trim over 30 seeds is a make target, not a row of signoff,
+and stays open in `signoff/pending` as `trim_seeds` with its two attempts. The lock check was not
+applicable there, because a clone outside the project's folder has no `../shared/lock`; `signoff lock` in
+the project's folder passes.
 
 ## Commands
 

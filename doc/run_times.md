@@ -127,3 +127,18 @@ at most two other benches on the machine, took:
 At typical the model bench ran its five transistor runs one after another at first and took 804 s; side by
 side with each other and with the block runs it takes 213 s. The two new faults rerun `seqtb` and the
 model bench at every corner after the benches, about four minutes of wall time at the end of the run.
+
+`signoff run signoff/thermo.toml --release` on commit 5243408, in a fresh clone and with nothing else on the
+machine until its last ten minutes, took 6728 s: 6178 s for the spec check and 549 s for the faults, the
+latter beside the start of a `.ci/run`. Every ngspice run was slower than in the `.ci/run` of 3945027
+(a ripple run 150 s against 115 s), before any of the new benches had started. The start-up bench was
+dispatched at 49 minutes and its slow corner ended last, at 103 minutes, with its PD case running alone for
+the last nine; that commit still ran its cases two at a time.
+
+`.ci/run` on commit 1e6ba4a, in a fresh clone with an empty HOME, took 6665 s (111 minutes) and ended with
+exit 0: SIGNOFF PASS on `signoff/thermo.toml` (spec 40 of 40 rows in 6356 s, faults 3 of 3 in 278 s) and on
+both drawn blocks, and 126 tests passed. Its first 50 minutes overlapped the fault runs of the release run
+above. The start-up bench was dispatched at 51 minutes and ran its eight cases at once beside `whole` and
+`startup_stress`, with up to sixteen ngspice processes on 8 cores, so this commit's CI is about 111 minutes
+here, far over the 30-minute target; on a machine as fast as the one of 3945027's run it would be about a
+quarter shorter, judging by the ripple runs.
