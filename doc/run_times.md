@@ -139,6 +139,6 @@ the last nine; that commit still ran its cases two at a time.
 exit 0: SIGNOFF PASS on `signoff/thermo.toml` (spec 40 of 40 rows in 6356 s, faults 3 of 3 in 278 s) and on
 both drawn blocks, and 126 tests passed. Its first 50 minutes overlapped the fault runs of the release run
 above. The start-up bench was dispatched at 51 minutes and ran its eight cases at once beside `whole` and
-`startup_stress`, with up to sixteen ngspice processes on 8 cores, so this commit's CI is about 111 minutes
-here, far over the 30-minute target; on a machine as fast as the one of 3945027's run it would be about a
-quarter shorter, judging by the ripple runs.
+`startup_stress`, with thirteen ngspice processes on 8 cores at one look. This commit's CI is about 111
+minutes here, far over the 30-minute target. The machine was slower than in 3945027's run (the release
+run's ripple runs took 30 % longer), but how much of the 111 minutes that explains was not measured.
