@@ -105,8 +105,8 @@ def main():
         extra["low_current"] = hold_lines(gate)
 
     # each case in its own folder and ngspice process, all at once
-    # The bench holds one of signoff's workers but runs up to three processes, because it runs last, when
-    # most cores are idle, and at slow two cases after each other outlasted the 1 ms ramp by six minutes.
+    # The bench holds one of signoff's workers but runs up to three processes, because at slow two cases one
+    # after the other outlasted the 1 ms ramp by six minutes, at the very end of the sign-off.
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         runs = {name: pool.submit(run_case, folder, cosim, name, case, ramp, stop, extra.get(name, []))
                 for name, case, ramp, stop in sorted(cases, key=lambda case: -case[3])}
