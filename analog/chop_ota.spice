@@ -3,8 +3,8 @@
 * bias
 XMB1 IB IB VDD VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMB2 IB IB VDD VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMT TAIL IB VDD VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ half the reference, 0.5 uA of tail
-XML OUT IB VDD VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ second stage load, 0.5 uA
+XMT TAIL IB VDD VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ half the reference, 1.6 uA of tail at typ (1.3 at slow, 2.0 at fast)
+XML OUT IB VDD VDD sg13_hv_pmos w=2u l=8u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ second stage load, the tail's current
 
 * input chopper
 * INP reaches the pair on the side whose drain is the output in each phase, because the Miller stage inverts
@@ -41,7 +41,7 @@ XSO3 D2 PH2 NG VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58
 XSO4 D1 PH2 O1 VSS sg13_hv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.58u pd=1.58u
 
 * miller stage
-XM6A OUT O1 VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ two 1/8 um units at 0.5 uA match the load's current density, so O1 rests near NG
+XM6A OUT O1 VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ two 1/8 um units carry twice the diode's current at twice its W/L, so O1 rests near NG at any bias
 XM6B OUT O1 VSS VSS sg13_hv_nmos w=1u l=8u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XCC OUT O1 cap_cmim w=60u l=60u $ 5.4 pF of Miller capacitance
 

@@ -45,7 +45,7 @@ XM12D timer_stack3 dvdd_low timer_stack4 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=1
 XM12E timer_stack4 dvdd_low timer_stack5 VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XM12F timer_stack5 dvdd_low VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1 as=0.087p ad=1.2p ps=1.18u pd=8.6u
 XM13 timer dvdd_low VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ empties the capacitor while dvdd is low
-XC1 timer VSS cap_cmim w=24u l=24u $ with XM12 and XM14 holds OK about 5 us after the dvdd trip
+XC1 timer VSS cap_cmim w=24u l=24u $ with XM12 and XM14 holds OK about 5 us, and at least 2 us, after the dvdd trip or PD falling
 XM14 timer_n timer VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ weak against XM15 for a trip near VDD - 1 V
 XM15 timer_n timer VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ strong pull-up sets the high trip
 XM16 dvdd_done timer_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ minimum inverter

@@ -15,7 +15,7 @@ XCG VDD VSS CLK_H PH1 PH1B PH2 PH2B PD_H clkgen
 
 * bandgap loop
 XCORE VA VB VBG VBE VSS bgr_core
-XBIAS VDD VSS GATE VA VB VBG VBE IB_OTA IB_VT PD_H PDB_H bgr_bias
+XBIAS VDD VSS GATE VA VB VBG VBE IB_OTA IB_VT LOOP SUB_H PD_H PDB_H bgr_bias
 XOTA VDD VSS VB VA LOOP PH1 PH1B PH2 PH2B IB_OTA PD_H PDB_H chop_ota
 XLPF VDD VSS LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H PDB_H sc_lpf
 

@@ -50,7 +50,7 @@ XCC CZ OUT cap_cmim w=26u l=26u $ 1 pF
 * OUT and VTEMP are joined at the top, and kept apart here so that a bench can break the loop
 XRIN VBE RIN1 VSS rhigh w=1u l=73u $ Rin, two units of about 100 kohm
 XRIN2 RIN1 FB VSS rhigh w=1u l=73u
-XRF1 FB RF1 VSS rhigh w=1u l=73u $ Rf, G units of the same rhigh
+XRF1 FB RF1 VSS rhigh w=1u l=73u $ Rf, 22 units of the same rhigh, so G = 22 / 2 = 11
 XRF2 RF1 RF2 VSS rhigh w=1u l=73u
 XRF3 RF2 RF3 VSS rhigh w=1u l=73u
 XRF4 RF3 RF4 VSS rhigh w=1u l=73u

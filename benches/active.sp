@@ -8,6 +8,7 @@ current from VDD, awake and settled
 optran 1 1 1 100n 300u 0
 save i(vvdd)
 tran 0.2u 201u
+rusage all
 wrdata active.txt i(vvdd)
 .endc
 .end

@@ -19,7 +19,7 @@ XLT DVDD VDD 0 T TH TBH lvlshift
 XLTB DVDD VDD 0 TB THB TBHB lvlshift
 XCG VDD 0 CLK_H PH1 PH1B PH2 PH2B PD_H clkgen
 XCORE VA VB VBG VBE 0 bgr_core
-XBIAS VDD 0 GATE VA VB VBG VBE IB_OTA IB_VT PD_H PDB_H bgr_bias
+XBIAS VDD 0 GATE VA VB VBG VBE IB_OTA IB_VT LOOP SUB_H PD_H PDB_H bgr_bias
 XOTA VDD 0 VB VA LOOP PH1 PH1B PH2 PH2B IB_OTA PD_H PDB_H chop_ota
 XLPF VDD 0 LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H PDB_H sc_lpf
 XTRIM VBG VREF THB THB THB THB TH TBHB TBHB TBHB TBHB TBH 0 trim_dac

@@ -7,6 +7,9 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ATTEMPTS = ((None, None), (None, "cshunt=1e-16"), ("0.1u", None), ("0.05u", None))
 STALL = "Timestep too small"
+# A deck may loosen the tolerance for its first attempt only, so a run that stalls with it goes on at the
+# project's own.
+FIRST_ATTEMPT_ONLY = ".options reltol=1e-3"
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|no such command|Unable to open")
 
 
@@ -26,7 +29,9 @@ def body(deck):
     return resolved
 
 
-def adjusted(lines, limit, option):
+def adjusted(lines, limit, option, first):
+    if not first:
+        lines = [line for line in lines if line.strip() != FIRST_ATTEMPT_ONLY]
     if limit is not None:
         lines = [re.sub(r"^(\s*tran\s+\S+\s+\S+)\s*$", rf"\1 0 {limit}", line) for line in lines]
     if option is not None:
@@ -44,7 +49,7 @@ def run_until_complete(folder, name, deck_for):
     # stalls at a few chopper edges with the kit's models. Every figure still comes from a run that completed.
     for attempt, (limit, option) in enumerate(ATTEMPTS, start=1):
         stem = f"{name}_{attempt}"
-        (folder / f"{stem}.sp").write_text("\n".join(adjusted(deck_for(), limit, option)) + "\n")
+        (folder / f"{stem}.sp").write_text("\n".join(adjusted(deck_for(), limit, option, attempt == 1)) + "\n")
         done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{stem}.log").write_text(log)

@@ -2,8 +2,8 @@ chop_ota: open-loop DC gain with the chopper held in phase 1
 .include ../analog/chop_ota.spice
 
 VVDD VDD 0 {vdd}
-* about the 1 uA that bgr_bias gives the loop amplifier
-IIB IB 0 1u
+* about the 3.2 uA that bgr_bias gives the loop amplifier at typical, 2.6 to 4.0 uA over the corners
+IIB IB 0 3.2u
 
 * phases held: PH1 high and PH2 low, so INP drives M2 and M4 is the mirror's output side; powered up
 VPH1 PH1 0 {vdd}

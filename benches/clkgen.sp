@@ -63,5 +63,6 @@ print nonoverlap_ns
 print edge_ns
 print skew_ns
 print i_pd_na
+rusage all
 .endc
 .end

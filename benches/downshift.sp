@@ -6,6 +6,7 @@ downshift bench: supply ramps, then power-down
 .csparam vdd_floor=2.0
 .csparam vdd_half={vdd/2}
 .csparam dvdd_floor=0.85
+.csparam delay_floor=2u
 
 * vdd ramps in 10 us and in 1 ms, then stays up
 vvdd vdd_source 0 pwl(0 0 5u 0 15u {vdd} 40u {vdd} 50u 0 60u 0 1060u {vdd})
@@ -47,7 +48,7 @@ let t_c_early = t_c - 2u
 let trip_c = -1
 meas tran trip_c when v(xdut.dvdd_low)=vdd_half fall=1 td=1130u
 meas tran dvdd_c find v(dvdd) at=$&t_c_early
-let case_c = (t_c gt 1130u) and (t_c lt 1180u) and (dvdd_c ge dvdd_floor) and (trip_c gt 0) and (t_c - trip_c ge 2u)
+let case_c = (t_c gt 1130u) and (t_c lt 1180u) and (dvdd_c ge dvdd_floor) and (trip_c gt 0) and (t_c - trip_c ge delay_floor)
 
 * dvdd ramp in 1 ms
 let t_d = -1
@@ -56,13 +57,14 @@ let t_d_early = t_d - 2u
 let trip_d = -1
 meas tran trip_d when v(xdut.dvdd_low)=vdd_half fall=1 td=1200u
 meas tran dvdd_d find v(dvdd) at=$&t_d_early
-let case_d = (t_d gt 1200u) and (t_d lt 2250u) and (dvdd_d ge dvdd_floor) and (trip_d gt 0) and (t_d - trip_d ge 2u)
+let case_d = (t_d gt 1200u) and (t_d lt 2250u) and (dvdd_d ge dvdd_floor) and (trip_d gt 0) and (t_d - trip_d ge delay_floor)
 
 * power-down and release
+* Releasing PD runs the timer again, so OK must wait at least its shortest delay, as after a DVDD ramp.
 let t_e = -1
 meas tran ok_in_pd max v(ok) from=2255u to=2400u
 meas tran t_e when v(ok)=ok_half rise=1 td=2400u
-let case_e = (t_e gt 2400u) and (t_e lt 2410u) and (ok_in_pd lt ok_half)
+let case_e = (t_e - 2400u ge delay_floor) and (t_e lt 2410u) and (ok_in_pd lt ok_half)
 
 * currents while powered down and while on
 meas tran i_vdd_pd avg i(vvdd) from=2300u to=2395u
@@ -80,5 +82,6 @@ if case_e
   let t_ok_us = 1e6 * (t_e - 2400u)
   print t_ok_us
 end
+rusage all
 .endc
 .end

@@ -8,13 +8,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import MeasureError, first_unknown, period_averages, read_logic, read_waves, ripple_pp, settled_value, settling_time, slope_fit, worst
+from meas import MeasureError, first_unknown, period_averages, read_logic, read_waves, ripple_pp, settled_drift, settled_value, settling_time, slope_fit, worst
 
 PERIOD = 8e-6
 FIRST_EDGE = 1e-6
 SLOPE = 14.0e-3
 SETTLE_TOLERANCE = 1.4e-3
+WAKE_DRIFT = 0.35e-3
+CHOPPER_WINDOW = 100e-6
 LOGIC = ["xdut.xseq.gated_clock_bit", "xdut.xseq.startup_bit", "xdut.xseq.ready_bit"]
+
+# drift of the settled window against the window before it, each bench's reason in doc/measurement.md
+TEMPCO_DRIFT = 0.14e-3
+RIPPLE_DRIFT = 0.5e-3
+OFFSET_DRIFT = 10e-6
+CURRENT_DRIFT = 1e-6
+STEP_DRIFT = 0.01
 
 
 def nominal(temperature):
@@ -56,43 +65,88 @@ def logic_known(name, stop):
     unknown = first_unknown(logic, LOGIC, 0.0, stop)
     if unknown is not None:
         raise MeasureError(f"the sequencer's {unknown[1].split('.')[-1]} is unknown at {unknown[0] * 1e6:.4g} us")
+    return logic
+
+
+def window_end(logic, after):
+    """First time after `after` at which the start-up window is shut."""
+    times = logic["time"]
+    shut = [t for t, state in zip(times, logic[LOGIC[1]]) if t > after and state == "0"]
+    if not shut:
+        raise MeasureError("the start-up window never closed")
+    return float(shut[0])
 
 
 def show(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def checked_drift(label, time, value, tolerance, periods=4, stop=None):
+    try:
+        return settled_drift(time, value, PERIOD, tolerance, periods, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{label}: {error}") from None
+
+
+def rising_edges(time, value, level, after):
+    above = value > level
+    crossings = np.flatnonzero(~above[:-1] & above[1:]) + 1
+    return int(np.count_nonzero(time[crossings] > after))
+
+
 def whole(wake=5e-6):
-    data = waves("whole.txt", ["vtemp", "ready", "vbg", "o1"])
+    data = waves("whole.txt", ["vtemp", "ready", "vbg", "o1", "ph1", "ivdd", "idvdd"])
     time = data["time"]
-    logic_known("whole_logic.txt", time[-1])
+    logic = logic_known("whole_logic.txt", time[-1])
     start = first_period_after(wake)
-    final = settled_value(time, data["vtemp"], PERIOD)
-    settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final) + PERIOD
+    stop = last_period_end(time[-1])
+    drift = settled_drift(time, data["vtemp"], PERIOD, WAKE_DRIFT, stop=stop)
+    final = settled_value(time, data["vtemp"], PERIOD, stop=stop)
+    settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final,
+                                    stop=stop) + PERIOD
     ready = rising_edge(time, data["ready"], setting("dvdd") / 2, wake)
     if not math.isfinite(ready):
         raise MeasureError("READY never rose")
+    edges = rising_edges(time, data["ph1"], setting("vdd") / 2, time[-1] - CHOPPER_WINDOW)
 
     show("t_wake_us", (max(settled, ready) - wake) * 1e6)
     show("ready_margin_us", (ready - settled) * 1e6)
     show("t_settle_us", (settled - wake) * 1e6)
     show("vtemp_V", final)
-    show("vbg_V", settled_value(time, data["vbg"], PERIOD))
+    show("vtemp_drift_mV", drift * 1e3)
+    show("vbg_V", settled_value(time, data["vbg"], PERIOD, stop=stop))
+    show("chopper_edges", edges)
     show("vtemp_error_C", (final - nominal(setting("temp"))) / SLOPE)
     awake = time > wake + 10e-6
     show("vbg_min_V", float(np.min(data["vbg"][awake])))
     show("o1_min_V", float(np.min(data["o1"][time > wake])))
 
+    # the core's arrival against the end of the filter's bypass
+    arrived = rising_edge(time, data["vbg"], 1.0, wake)
+    if not math.isfinite(arrived):
+        raise MeasureError("VBG never passed 1.0 V")
+    closed = window_end(logic, wake)
+    show("t_vbg_1v_us", (arrived - wake) * 1e6)
+
+    # energy drawn from both supplies from PD falling until READY, the cost of one reading
+    reading = (time >= wake) & (time <= ready)
+    power = -(setting("vdd") * data["ivdd"] + setting("dvdd") * data["idvdd"])
+    show("wake_energy_nJ", float(np.trapezoid(power[reading], time[reading])) * 1e9)
+    show("t_window_end_us", (closed - wake) * 1e6)
+    show("window_margin_us", (closed - arrived) * 1e6)
+
 
 def tempco(temperatures=(-40.0, 0.0, 27.0, 55.0, 85.0)):
-    values = []
+    values, drifts = [], []
     for temperature in temperatures:
         data = waves(f"tempco_{temperature:g}.txt", ["vtemp"])
+        drifts.append(checked_drift(f"VTEMP at {temperature:g} C", data["time"], data["vtemp"], TEMPCO_DRIFT))
         values.append(settled_value(data["time"], data["vtemp"], PERIOD))
     values = np.array(values)
     ends = [temperatures.index(t) for t in (-40.0, 27.0, 85.0)]
     slope, _, _ = slope_fit(np.array(temperatures)[ends], values[ends])
     show("sens_mV_per_C", slope * 1e3)
+    show("vtemp_drift_mV", worst(drifts) * 1e3)
     fit_slope, fit_intercept, residuals = slope_fit(np.array(temperatures), values)
     show("fit_slope_mV_per_C", fit_slope * 1e3)
     show("fit_vtemp27_V", fit_intercept + 27.0 * fit_slope)
@@ -108,13 +162,17 @@ def ripple():
     data = waves("ripple.txt", ["vtemp", "gate"])
     time = data["time"]
     stop = last_period_end(time[-1])
+    drift = checked_drift("VTEMP", time, data["vtemp"], RIPPLE_DRIFT, stop=stop)
     show("ripple_mVpp", ripple_pp(time, data["vtemp"], PERIOD, stop=stop) * 1e3)
+    show("vtemp_drift_mV", drift * 1e3)
     show("gate_uVpp", ripple_pp(time, data["gate"], PERIOD, stop=stop) * 1e6)
 
 
 def active():
     data = waves("active.txt", ["ivdd"])
+    drift = checked_drift("VDD current", data["time"], data["ivdd"], CURRENT_DRIFT)
     show("i_vdd_uA", -settled_value(data["time"], data["ivdd"], PERIOD) * 1e6)
+    show("i_vdd_drift_uA", -drift * 1e6)
 
 
 def powerdown():
@@ -131,8 +189,10 @@ def powerdown():
 def offset(chopped_from, dc_window):
     data = waves("offset.txt", ["error"])
     time = data["time"]
-    _, means = period_averages(time, data["error"], PERIOD, start=chopped_from)
+    centres, means = period_averages(time, data["error"], PERIOD, start=chopped_from)
+    drift = checked_drift("VB - VA", time, data["error"], OFFSET_DRIFT, stop=centres[-1] + PERIOD / 2)
     show("offset_mV", float(np.mean(means[-4:])) * 1e3)
+    show("offset_drift_uV", drift * 1e6)
 
     # the held phase is static, so its samples are averaged as they are
     inside = (time >= dc_window[0]) & (time <= dc_window[1])
@@ -151,9 +211,17 @@ def loopstep(step_at):
     final = float(np.mean(after[-4:]))
     if abs(final) < 1e-4:
         raise MeasureError(f"the step moved VBG by only {final * 1e3:.3g} mV")
+
+    # the four periods before the step follow the preset, so their halves are compared
+    tolerance = STEP_DRIFT * abs(final)
+    before_drift = checked_drift("VBG before the step", time, data["vbg"], tolerance, periods=2,
+                                 stop=start + 4 * PERIOD)
+    final_drift = checked_drift("VBG after the step", time, data["vbg"], tolerance, stop=start + PERIOD * means.size)
     peak = float(np.max(after / final))
     show("step_mV", final * 1e3)
     show("overshoot_pct", max(peak - 1.0, 0.0) * 100)
+    show("before_drift_pct", before_drift / final * 100)
+    show("final_drift_pct", final_drift / final * 100)
 
 
 def startup(cases, begin=5e-6):
@@ -165,34 +233,42 @@ def startup(cases, begin=5e-6):
         logic_known(f"startup_{case}_logic.txt", time[-1])
         near = time >= last_period_end(time[-1]) - 4 * PERIOD
         at_point = bool(np.all(np.abs(data["vbg"][near] - 1.07) < 0.05))
-        if case == "low_current":
+        if case != "low_current":
+            lowest_o1 = min(lowest_o1, float(np.min(data["o1"][time > begin])))
+
+        # the PD case ends at the operating point, because READY after PD falls is held by the whole bench
+        if case in ("pd", "low_current"):
             started[case] = at_point
-            print(f"case_{case} = {int(at_point)}")
             continue
 
         # each named case runs until READY, which must follow VTEMP's settling
-        lowest_o1 = min(lowest_o1, float(np.min(data["o1"][time > begin])))
         ready = rising_edge(time, data["ready"], setting("dvdd") / 2, begin)
         if not math.isfinite(ready):
             print(f"startup: READY never rose in case {case}", file=sys.stderr)
             started[case] = False
-            print(f"case_{case} = 0")
             continue
+        # A case still drifting at its end is printed and counted as not started, so its row is missed with
+        # figures rather than left without a value.
         start = first_period_after(begin)
-        final = settled_value(time, data["vtemp"], PERIOD, stop=last_period_end(time[-1]))
-        settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final,
-                                        stop=last_period_end(time[-1])) + PERIOD
-        show(f"ready_margin_{case}_us", (ready - settled) * 1e6)
+        stop = last_period_end(time[-1])
         show(f"t_ready_{case}_us", (ready - begin) * 1e6)
+        try:
+            drift = checked_drift(f"VTEMP of case {case}", time, data["vtemp"], WAKE_DRIFT, stop=stop)
+        except MeasureError as error:
+            print(f"startup: {error}", file=sys.stderr)
+            started[case] = False
+            continue
+        show(f"vtemp_drift_{case}_mV", drift * 1e3)
+        final = settled_value(time, data["vtemp"], PERIOD, stop=stop)
+        settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final,
+                                        stop=stop) + PERIOD
+        show(f"ready_margin_{case}_us", (ready - settled) * 1e6)
         started[case] = at_point and ready >= settled
-        print(f"case_{case} = {int(started[case])}")
 
+    for case, ok in started.items():
+        show(f"{case}_started", int(ok))
     if {"pd", "vdd_fast"} <= started.keys():
-        ramps = started["vdd_fast"] and started.get("vdd_slow", True)
-        show("cases_started", int(started["pd"]) + int(ramps))
-    for case in ("dvdd_last", "low_current"):
-        if case in started:
-            show(f"{case}_started", int(started[case]))
+        show("cases_started", int(started["pd"]) + int(started["vdd_fast"]))
     if math.isfinite(lowest_o1):
         show("o1_min_V", lowest_o1)
 

@@ -1,14 +1,6 @@
 bandgap loop with its sample-and-hold filter: response to a small current step into VB
-.include ../analog/lvlshift.spice
-.include ../analog/clkgen.spice
-.include ../analog/bgr_core.spice
-.include ../analog/bgr_bias.spice
-.include ../analog/chop_ota.spice
-.include ../analog/sc_lpf.spice
-.include ../analog/trim_dac.spice
-.include ../analog/vtemp_amp.spice
 .include analog_fixture_blocks.inc
-.param vdd=3.3 dvdd=1.2 code=16 tpreset=25u tstep=81u
+.param vdd=3.3 dvdd=1.2 code=16 tpreset=25u tstep=121u
 
 * 50 nA into VB through 10 Mohm, about a 0.5 mV error step at the amplifier input
 VSTEP STEPS 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.5)
@@ -17,7 +9,8 @@ RSTEP STEPS VB 10meg
 .control
 optran 1 1 1 100n 300u 0
 save v(vbg)
-tran 0.2u 281u
+tran 0.2u 321u
+rusage all
 wrdata loopstep.txt v(vbg)
 .endc
 .end

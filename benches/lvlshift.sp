@@ -47,5 +47,6 @@ if flips
 end
 let i_static_na = 1e9 * max(abs(i_low), abs(i_high))
 print i_static_na
+rusage all
 .endc
 .end

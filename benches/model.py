@@ -4,7 +4,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,12 +14,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 from attempt import SimulationError, deck_lines, run_until_complete, setting
-from meas import MeasureError, period_averages, read_waves, settled_value, settling_time, slope_fit
+from figures import OFFSET_DRIFT, TEMPCO_DRIFT, checked_drift
+from meas import MeasureError, period_averages, read_waves, settled_value, settling_time, slope_fit, worst
 
 PERIOD = 8e-6
 WAKE = 5e-6
 OFFSET_FROM = 1e-6
 SETTLE_TOLERANCE = 1.4e-3
+WAKE_DRIFT = 0.14e-3
 TEMPERATURES = (-40.0, 0.0, 27.0, 55.0, 85.0)
 SENSITIVITY_POINTS = (-40.0, 27.0, 85.0)
 TEMPCO_SWEEP = "foreach t " + " ".join(f"{t:g}" for t in TEMPERATURES)
@@ -92,10 +93,11 @@ def headroom(folder, vdd):
 def settling_constant(folder):
     data = read_waves(folder / "model_wake.txt", ["vtemp"])
     time, vtemp = data["time"], data["vtemp"]
+    drift = checked_drift("VTEMP of the wake run", time, vtemp, WAKE_DRIFT)
     final = settled_value(time, vtemp, PERIOD)
     settled = settling_time(time, vtemp, PERIOD, WAKE, SETTLE_TOLERANCE, final=final) + PERIOD
     # The lag is set so that a first-order rise from ground reaches the tolerance when the transistors do.
-    return settled, settled / math.log(final / SETTLE_TOLERANCE)
+    return settled, settled / math.log(final / SETTLE_TOLERANCE), drift
 
 
 def loop_offset(folder):
@@ -107,18 +109,18 @@ def loop_offset(folder):
     _, means = period_averages(data["time"], data["error"], PERIOD, start=OFFSET_FROM)
     if means.size < 8:
         raise MeasureError(f"the offset run has {means.size} chopped periods, need 8")
-    return float(np.mean(means[-4:]))
+    drift = checked_drift("VB - VA of the offset run", data["time"], data["error"], OFFSET_DRIFT,
+                          stop=OFFSET_FROM + PERIOD * means.size)
+    return float(np.mean(means[-4:])), drift
 
 
 def extract(folder):
     """Run the block decks in folder and write the model's parameter package there."""
     vdd, dvdd = float(setting("VDD")), float(setting("DVDD"))
-    # the chopped offset run, the longest, beside the block decks
-    with ThreadPoolExecutor(max_workers=1) as background:
-        chopped = background.submit(loop_offset, folder)
-        for deck in ("model_blocks", "model_wake"):
-            run_until_complete(folder, deck, lambda: deck_lines(HERE / f"{deck}.sp"))
-        offset = chopped.result()
+    # one ngspice run at a time, because signoff counts the bench as one worker
+    for deck in ("model_blocks", "model_wake"):
+        run_until_complete(folder, deck, lambda: deck_lines(HERE / f"{deck}.sp"))
+    offset, offset_drift = loop_offset(folder)
 
     codes = read_waves(folder / "model_codes.txt", ["vbg", "vref"])
     taps = column(codes, "vref", 32) / codes["vbg"]
@@ -126,7 +128,7 @@ def extract(folder):
     vbe = quadratic(temperature, point["vbe"])
     vbg = quadratic(temperature, point["vbg"])
     gain, stage_offset = stage(folder)
-    settled, constant = settling_constant(folder)
+    settled, constant, wake_drift = settling_constant(folder)
 
     parameters = {
         "VBE_27": vbe[0], "VBE_SLOPE": vbe[1], "VBE_CURVATURE": vbe[2],
@@ -144,9 +146,11 @@ def extract(folder):
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.9g}")
     print(f"loop_offset_mV = {offset * 1e3:.6g}")
+    print(f"loop_offset_drift_uV = {offset_drift * 1e6:.4g}")
     print(f"vbe_fit_residual_mV = {vbe[3] * 1e3:.4g}")
     print(f"vbg_fit_residual_mV = {vbg[3] * 1e3:.4g}")
     print(f"unchopped_settled_us = {(settled - WAKE) * 1e6:.4g}")
+    print(f"wake_drift_mV = {wake_drift * 1e3:.4g}")
     return folder / PACKAGE
 
 
@@ -218,7 +222,7 @@ def trim_figures(codes, curve):
 
 
 def transistor_curve(folder):
-    """Settled VTEMP at code 16 from the tempco deck, chopper running, one ngspice run a temperature."""
+    """Settled VTEMP at code 16 and its worst drift, from the tempco deck, one ngspice run a temperature."""
     lines = deck_lines(HERE / "tempco.sp")
     if sum(line.strip() == TEMPCO_SWEEP for line in lines) != 1:
         raise MeasureError(f"benches/tempco.sp no longer has the line '{TEMPCO_SWEEP}'")
@@ -229,38 +233,34 @@ def transistor_curve(folder):
         run.mkdir(exist_ok=True)
         run_until_complete(run, "tempco", lambda: single)
         data = read_waves(run / f"tempco_{temperature:g}.txt", ["vtemp"])
-        return settled_value(data["time"], data["vtemp"], PERIOD)
+        drift = checked_drift(f"VTEMP at {temperature:g} C", data["time"], data["vtemp"], TEMPCO_DRIFT)
+        return settled_value(data["time"], data["vtemp"], PERIOD), drift
 
-    # The five runs go side by side, each in its own folder, because one after another they were the
-    # longest part of the bench.
-    with ThreadPoolExecutor(max_workers=len(TEMPERATURES)) as pool:
-        return dict(zip(TEMPERATURES, pool.map(settled, TEMPERATURES)))
+    results = {temperature: settled(temperature) for temperature in TEMPERATURES}
+    return {t: value for t, (value, _) in results.items()}, worst([drift for _, drift in results.values()])
 
 
 def main():
     compared = setting("CORNER") in sys.argv[1:]
     folder = Path(setting("DIR"))
 
-    # The transistor runs start first and go on beside the block runs, because they need nothing from them
-    # and the bench, and any fault that reruns it, ends sooner.
-    with ThreadPoolExecutor(max_workers=1) as background:
-        transistors = background.submit(transistor_curve, folder) if compared else None
-        package = extract(folder)
-        output = simulate_model(folder, package, HERE / "model_tb.sv", "model_tb", [("SUPPLY", float(setting("VDD")))])
-        codes, curve = sweeps(output)
-        for name, value in trim_figures(codes, curve).items():
-            print(f"{name} = {value:.6g}")
-        for temperature in TEMPERATURES:
-            print(f"model_vtemp_at_{int(temperature) + 40} = {curve[temperature]:.6g}")
+    package = extract(folder)
+    output = simulate_model(folder, package, HERE / "model_tb.sv", "model_tb", [("SUPPLY", float(setting("VDD")))])
+    codes, curve = sweeps(output)
+    for name, value in trim_figures(codes, curve).items():
+        print(f"{name} = {value:.6g}")
+    for temperature in TEMPERATURES:
+        print(f"model_vtemp_at_{int(temperature) + 40} = {curve[temperature]:.6g}")
 
-        # against the transistors where the agreement is judged
-        if transistors is not None:
-            settled = transistors.result()
-            errors = [curve[t] - settled[t] for t in TEMPERATURES]
-            for temperature, error in zip(TEMPERATURES, errors):
-                print(f"transistor_vtemp_at_{int(temperature) + 40} = {settled[temperature]:.6g}")
-                print(f"vtemp_err_at_{int(temperature) + 40}_mV = {error * 1e3:.4g}")
-            print(f"vtemp_err_mV = {max(abs(error) for error in errors) * 1e3:.4g}")
+    # against the transistors where the agreement is judged
+    if compared:
+        settled, drift = transistor_curve(folder)
+        errors = [curve[t] - settled[t] for t in TEMPERATURES]
+        for temperature, error in zip(TEMPERATURES, errors):
+            print(f"transistor_vtemp_at_{int(temperature) + 40} = {settled[temperature]:.6g}")
+            print(f"vtemp_err_at_{int(temperature) + 40}_mV = {error * 1e3:.4g}")
+        print(f"vtemp_err_mV = {max(abs(error) for error in errors) * 1e3:.4g}")
+        print(f"transistor_vtemp_drift_mV = {drift * 1e3:.4g}")
 
 
 if __name__ == "__main__":

@@ -34,5 +34,6 @@ wrdata model_core_low.txt v(vb)-v(va) v(vbe) v(vbg)
 alter vos dc = 150u
 dc temp -40 85 5
 wrdata model_core_high.txt v(vb)-v(va) v(vbe) v(vbg)
+rusage all
 .endc
 .end

@@ -24,7 +24,7 @@ BTB4 TB4 0 v={vdd}-v(t4)
 * bandgap loop
 * VOS sits in series with the amplifier's input, so that the core can be set to any input offset of the loop.
 XCORE VA VB VBG VBE 0 bgr_core
-XBIAS VDD 0 GATE VA VB VBG VBE IB_OTA IB_VT PD_H PDB_H bgr_bias
+XBIAS VDD 0 GATE VA VB VBG VBE IB_OTA IB_VT LOOP SUB_H PD_H PDB_H bgr_bias
 VOS VB VBO 0
 XOTA VDD 0 VBO VA LOOP PH1 PH1B PH2 PH2B IB_OTA PD_H PDB_H chop_ota
 XLPF VDD 0 LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H PDB_H sc_lpf

@@ -7,7 +7,8 @@ VPDBH PDB_H 0 pwl(0 0 {twake} 0 {twake+5n} {vdd})
 .control
 set num_threads=1
 save v(vtemp)
-tran 0.5u 805u
+tran 0.5u 305u
 wrdata model_wake.txt v(vtemp)
+rusage all
 .endc
 .end

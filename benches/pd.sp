@@ -9,5 +9,6 @@ whole macro held in power-down with the chopper clock running
 save i(vvdd) i(vdvdd) v(vbg) v(vtemp) v(ready)
 tran 0.1u 65u
 wrdata pd.txt i(vvdd) i(vdvdd) v(vbg) v(vtemp) v(ready)
+rusage all
 .endc
 .end

@@ -103,8 +103,9 @@ module seqtb;
 
     always @(posedge CLK) begin
         #1;
-        if (reset_seen && dut.clock_gated !== (PD === 1'b0))
-            fail($sformatf("CLK_G=%b with PD=%b at a rising edge of CLK", dut.clock_gated, PD));
+        if (reset_seen && dut.clock_gated !== (PD === 1'b0 && dut.vdd_ok === 1'b1))
+            fail($sformatf("CLK_G=%b with PD=%b and VDD_OK=%b at a rising edge of CLK", dut.clock_gated, PD,
+                           dut.vdd_ok));
         if (!reset && (VTEMP - dut.vtemp_target > TOLERANCE || dut.vtemp_target - VTEMP > TOLERANCE))
             unsettled_at = $realtime;
     end

@@ -1,6 +1,5 @@
 import shutil
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,19 +9,23 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from attempt import SimulationError, deck_lines, report, run_until_complete, setting
-from meas import MeasureError, read_waves
+from meas import MeasureError
 
 # name, deck case, VDD ramp time, stop time
+# The PD case is the whole bench's stimulus, so it ends once the core has reached its operating point; the
+# others run 340 us past the moment VDD_OK can rise, which covers READY and eight settled periods after it.
 CASES = (
-    ("pd", 1, 10e-6, 870e-6),
-    ("vdd_fast", 2, 10e-6, 900e-6),
-    ("vdd_slow", 2, 1e-3, 1.7e-3),
-    ("dvdd_last", 3, 10e-6, 900e-6),
-    ("low_current", 4, 10e-6, 300e-6),
+    ("pd", 1, 10e-6, 165e-6),
+    ("vdd_fast", 2, 10e-6, 360e-6),
+    ("vdd_slow", 2, 1e-3, None),
+    ("dvdd_last", 3, 10e-6, 360e-6),
+    ("low_current", 4, 10e-6, 205e-6),
 )
-# The 1 ms ramp runs at the slow and fast corners only, the ends for the VDD-present threshold and the
-# detector, because at typ it is the longest run of the whole sign-off.
-SLOW_RAMP_CORNERS = ("slow", "fast")
+# The 1 ms ramp stops 340 us after VDD passes 2.3 V, above the detector's 2.2 V.
+RAMP_START = 5e-6
+VDD_PRESENT = 2.3
+AFTER_PRESENT = 340e-6
+TRAN = "tran 0.2u 900u"
 LOW_CURRENT = 0.5e-6
 HOLD_UNTIL = 45e-6
 
@@ -68,7 +71,9 @@ def run_case(folder, cosim, name, case, ramp, stop, extra):
     def deck():
         lines = deck_lines(ROOT / "benches" / "startup.sp", f"case={case} tramp={ramp:g}")
         lines = [f".include {cosim}" if line.endswith("/seq_cosim.inc") else line for line in lines]
-        lines = [f"tran 0.2u {stop:g}" if line.strip() == "tran 0.2u 900u" else line for line in lines]
+        if sum(line.strip() == TRAN for line in lines) != 1:
+            raise SimulationError(f"benches/startup.sp no longer has the line '{TRAN}'")
+        lines = [f"tran 0.2u {stop:g}" if line.strip() == TRAN else line for line in lines]
         return lines[:-1] + extra + lines[-1:]
 
     attempt = run_until_complete(here, "startup", deck)
@@ -82,9 +87,10 @@ def main():
     unknown = sorted(set(names) - {name for name, *_ in CASES})
     if unknown:
         sys.exit(f"startup: no case named {', '.join(unknown)}")
-    if setting("CORNER") not in SLOW_RAMP_CORNERS:
-        names = [name for name in names if name != "vdd_slow"]
     cases = [case for case in CASES if case[0] in names]
+    vdd = float(setting("VDD"))
+    cases = [(name, case, ramp, stop or RAMP_START + ramp * VDD_PRESENT / vdd + AFTER_PRESENT)
+             for name, case, ramp, stop in cases]
     folder = Path(setting("DIR"))
     # The compiled sequencer is copied beside the decks and named there without a path, because ngspice folds
     # the .model line to lower case and a project path with capitals is then not found.
@@ -104,20 +110,12 @@ def main():
         print(f"gate_hold_V = {gate:.6g}")
         extra["low_current"] = hold_lines(gate)
 
-    # each case in its own folder and ngspice process, all at once
-    # The bench holds one of signoff's workers but runs up to three processes, because at slow two cases one
-    # after the other outlasted the 1 ms ramp by six minutes, at the very end of the sign-off.
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        runs = {name: pool.submit(run_case, folder, cosim, name, case, ramp, stop, extra.get(name, []))
-                for name, case, ramp, stop in sorted(cases, key=lambda case: -case[3])}
-        failed = []
-        for name, run in runs.items():
-            try:
-                print(f"attempts_{name} = {run.result()}")
-            except SimulationError as error:
-                failed.append(f"{name}: {error}")
-    if failed:
-        sys.exit("startup: " + "; ".join(failed))
+    # one case at a time, each in its own folder and ngspice process
+    for name, case, ramp, stop in cases:
+        try:
+            print(f"attempts_{name} = {run_case(folder, cosim, name, case, ramp, stop, extra.get(name, []))}")
+        except SimulationError as error:
+            sys.exit(f"startup: {name}: {error}")
 
     report(folder, ["startup", ",".join(name for name, *_ in cases)])
 

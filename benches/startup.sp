@@ -12,9 +12,14 @@ XCVDD VDD 0 cap_cmim w=260u l=260u
 VDVDD DVDDS 0 pwl(0 {case==3 ? 0 : dvdd} 5u {case==3 ? 0 : dvdd} 15u {dvdd})
 RDVDD DVDDS DVDD 1
 XCDVDD DVDD 0 cap_cmim w=260u l=260u
-VPD PDS 0 pwl(0 {case==1 || case==4 ? dvdd : 0} 5u {case==1 || case==4 ? dvdd : 0} 5.005u 0)
+
+* pins driven by logic on DVDD
+* Each source is a unit waveform times the DVDD source, so a pin stays at 0 V while DVDD is absent.
+VPDSHAPE PD_SHAPE 0 pwl(0 {case==1 || case==4 ? 1 : 0} 5u {case==1 || case==4 ? 1 : 0} 5.005u 0)
+BPD PDS 0 v=v(PD_SHAPE)*v(DVDDS)
 RPD PDS PD 1k
-VCLK CLKS 0 pulse(0 {dvdd} 1u 2.5n 2.5n {4u-2.5n} 8u)
+VCLKSHAPE CLK_SHAPE 0 pulse(0 1 1u 2.5n 2.5n {4u-2.5n} 8u)
+BCLK CLKS 0 v=v(CLK_SHAPE)*v(DVDDS)
 RCLK CLKS CLK 1k
 
 XCVTEMP VTEMP 0 cap_cmim w=57.7u l=57.7u
@@ -26,6 +31,7 @@ XDUT VDD DVDD 0 CLK PD T0 T1 T2 T3 T4 VBG VTEMP READY thermo_top
 .control
 save v(vbg) v(ready) v(vtemp) v(xdut.xanalog.xota.o1)
 tran 0.2u 900u
+rusage all
 wrdata startup.txt v(vbg) v(ready) v(vtemp) v(xdut.xanalog.xota.o1)
 eprint xdut.xseq.gated_clock_bit xdut.xseq.startup_bit xdut.xseq.ready_bit > startup_logic.txt
 .endc

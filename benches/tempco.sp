@@ -10,6 +10,7 @@ save v(vtemp)
 foreach t -40 0 27 55 85
   set temp = $t
   tran 0.2u 201u
+  rusage all
   wrdata tempco_{$t}.txt v(vtemp)
   destroy all
 end

@@ -8,11 +8,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from attempt import SimulationError, run_until_complete
-from meas import MeasureError, read_waves, settled_value, worst
+from meas import MeasureError, read_waves, settled_drift, settled_value, worst
 
 PERIOD = 8e-6
 SETTLE = 137e-6
 HOLD = 32e-6
+DRIFT = 0.7e-3
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
 
@@ -59,6 +60,7 @@ def simulate(name, temperature, schedule, stop):
             f"set temp = {temperature:g}",
             "save v(vtemp)",
             f"tran 0.2u {stop:.9g}",
+            "rusage all",
             f"wrdata {name}.txt v(vtemp)",
             ".endc",
             ".end"]
@@ -66,17 +68,24 @@ def simulate(name, temperature, schedule, stop):
     return read_waves(folder / f"{name}.txt", ["vtemp"])
 
 
-def window(data, stop):
-    return settled_value(data["time"], data["vtemp"], PERIOD, periods=3, stop=stop)
+def window(data, stop, label, drifts, periods=3, compared=3):
+    try:
+        drifts.append(settled_drift(data["time"], data["vtemp"], PERIOD, DRIFT, periods=compared, stop=stop))
+    except MeasureError as error:
+        raise MeasureError(f"{label}: {error}") from None
+    return settled_value(data["time"], data["vtemp"], PERIOD, periods=periods, stop=stop)
 
 
 def main():
     slope, vtemp27 = transfer()
     schedule = [(0.0, 16), (SETTLE, 0), (SETTLE + HOLD, 31)]
     search = simulate("search", 27.0, schedule, SETTLE + 2 * HOLD)
-    middle = window(search, SETTLE)
-    bottom = window(search, SETTLE + HOLD)
-    top = window(search, SETTLE + 2 * HOLD)
+    drifts = []
+    middle = window(search, SETTLE, "code 16", drifts)
+    # Each code is held four periods and its first two still carry the change, so the window is the last two
+    # and the drift compares them.
+    bottom = window(search, SETTLE + HOLD, "code 0", drifts, periods=2, compared=1)
+    top = window(search, SETTLE + 2 * HOLD, "code 31", drifts, periods=2, compared=1)
     step = (top - bottom) / 31
     if step <= 0:
         raise MeasureError(f"the trim does not raise VTEMP: code 0 gives {bottom:.6g} V and code 31 {top:.6g} V")
@@ -86,7 +95,7 @@ def main():
     for temperature in TEMPERATURES:
         data = simulate(f"trimmed_{temperature:g}", temperature, [(0.0, code)], SETTLE)
         expected = vtemp27 + slope * (temperature - 27.0)
-        errors[temperature] = (window(data, SETTLE) - expected) / slope
+        errors[temperature] = (window(data, SETTLE, f"code {code} at {temperature:g} C", drifts) - expected) / slope
 
     print(f"trim_code = {code}")
     print(f"step_mV = {step * 1e3:.6g}")
@@ -95,6 +104,7 @@ def main():
     for temperature, error in errors.items():
         print(f"error_at_{int(temperature) + 40} = {error:.6g}")
     print(f"temp_error_C = {worst(list(errors.values())):.6g}")
+    print(f"vtemp_drift_mV = {worst(drifts) * 1e3:.6g}")
 
 
 if __name__ == "__main__":

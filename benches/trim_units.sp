@@ -35,5 +35,6 @@ let span = (v(vref)[31] - v(vref)[0]) * scale
 echo step_max_C = $&largest
 echo step_min_C = $&smallest
 echo span_C = $&span
+rusage all
 .endc
 .end

@@ -22,7 +22,7 @@ VTL TL 0 0
 
 * the loop through the start-up bypass holds the bias, so the operating point is well defined
 XCORE VA VB VBG VBE 0 bgr_core
-XBIAS VDD 0 GATE VA VB VBG VBE IB_OTA IB_VT PD_H PDB_H bgr_bias
+XBIAS VDD 0 GATE VA VB VBG VBE IB_OTA IB_VT LOOP SUB_H PD_H PDB_H bgr_bias
 XOTA VDD 0 VB VA LOOP PH1 PH1B PH2 PH2B IB_OTA PD_H PDB_H chop_ota
 XLPF VDD 0 LOOP GATE PH1 PH1B PH2 PH2B SU_H SUB_H PD_H PDB_H sc_lpf
 XTRIM VBG VREF TL TL TL TL TH TH TH TH TH TL 0 trim_dac
@@ -55,5 +55,6 @@ meas ac crossover_hz when magnitude=0 fall=1
 meas ac phase_at_crossover find phase when magnitude=0 fall=1
 let pm = 180 + phase_at_crossover
 echo phase_margin_deg = $&pm
+rusage all
 .endc
 .end

@@ -6,9 +6,10 @@ whole macro woken from power-down at code 16
 .param vdd=3.3 dvdd=1.2 code=16 twake=5u
 
 .control
-save v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1)
-tran 0.2u 1010u
-wrdata whole.txt v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1)
+save v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1) v(xdut.xanalog.ph1) i(vvdd) i(vdvdd)
+tran 0.2u 345u
+rusage all
+wrdata whole.txt v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1) v(xdut.xanalog.ph1) i(vvdd) i(vdvdd)
 eprint xdut.xseq.gated_clock_bit xdut.xseq.startup_bit xdut.xseq.ready_bit > whole_logic.txt
 .endc
 .end

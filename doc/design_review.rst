@@ -145,6 +145,55 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - misleading reasons
      - Comments rewritten beside each changed device.
      - Read in the netlists.
+   * - R20
+     - The kit draws each npn13G2's area with 10 % sigma, so the 8 : 64 pair carries about 1.8 % sigma on
+       Delta VBE; a VBG-scale trim takes out its offset at 27 C but not its tilt, and about one part in five
+       would miss the 24 C span at fast.
+     - trim rows, temp_error over parts
+     - Not repaired yet; it is the next piece of work on the core, with a sigma budget before the design.
+     - ``make trim_seeds`` (attempt 2 in ``failure_trim_seeds.md``); listed as ``trim_seeds`` in
+       ``signoff/pending``.
+   * - R21
+     - The sequencer's d_cosim outputs drove the level shifters at the parameter dvdd whatever DVDD was, and
+       the DVDD-domain sources swung while DVDD was 0 V, so ``startup_dvdd_last`` judged an unreachable
+       state; ``downshift``'s case_e passed on any delay.
+     - a start-up row
+     - Each output bridge drives an sg13g2_buf_1 at transistor level on the sequencer's switched supply
+       (``benches/seq_cosim.inc``); PD, CLK and T are unit waveforms times the DVDD source; case_e asks for
+       the stated 2 us floor and at most 10 us.
+     - ``startup_dvdd_last`` at every corner; ``downshift`` at every corner.
+   * - R22
+     - A chopper that stopped after the wake would pass every wake row.
+     - function
+     - ``whole`` counts the rising PH1 edges of its last 100 us.
+     - Project row ``wake_chopper_runs`` (at least 12) at every corner.
+   * - R23
+     - Settled figures were read from fixed windows with no test that the run had settled.
+     - settled figures
+     - ``meas.settled_drift`` compares the mean of the last periods with as many before them and fails
+       beyond each bench's tolerance (``measurement.md``); every settled bench prints its drift.
+     - ``tests/test_meas.py`` (a ramp, a step, a settling tail, a garbled file); every settled bench.
+   * - R24
+     - ``loopstep`` included the block schematics after the signoff netlist, which ngspice ignored with a
+       warning.
+     - misleading deck
+     - The includes are gone.
+     - ``benches/loopstep.sp`` and its run log read.
+   * - R25
+     - Comments held at typ only or named the wrong quantity.
+     - misleading reasons
+     - Rf is 22 units (G = 11); the loop amplifier's tail and bias, the floor, the detector's release and
+       XMA's VSG are given at each corner from an operating point of the loop fixture at each corner.
+     - Read in ``bgr_bias``, ``chop_ota`` and ``vtemp_amp``.
+   * - R26
+     - The wake spent 820 us: a slow climb of the Miller node on the floor current, a bypass that closed
+       before the core arrived at slow, and a fixed count of 100 periods.
+     - wake time
+     - A boost of the loop amplifier's bias while the detector injects, a filter of shorter memory (12 pF
+       and 3.3 pF), a 12-period window and READY after 33 periods (``failure_wake_boost.md``).
+     - ``whole`` at every corner: VBG at 1.0 V against the window's end (project row
+       ``wake_core_in_window``), and READY within 300 us with 20 us of margin (``wake_ready_time``,
+       ``wake_ready_margin``).
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function
@@ -167,20 +216,15 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Units of 6 um by 20.87 um of rppd, about 0.2 % sigma; nominal step 0.787 C.
      - Project rows ``trim_unit_step`` and ``trim_unit_span`` over 30 seeds at typical.
 
-Changes since the review
-------------------------
+Changes since the review of the built macro
+-------------------------------------------
 
-These changes to the plan were made after the review and have not had one of their own:
+These changes were made after the review of the built macro and have not had one of their own:
 
-- ``logic_switch`` removes DVDD from the sequencer under PD, because its flops leaked 360 nA at fast.
-- The start-up detector runs whenever PD is low, not only inside the SU_EN window.
-- Settled benches start from the wake preset (loop closed through the start-up bypass, chopper held in PH1)
-  instead of waking from PD, and a stalled ngspice run is repeated with a tighter step limit.
-- Settled decks run a 300 us transient operating point wherever Newton, gmin and source stepping fail,
-  because the default 10 us left seven seeds in the start-up state (``failure_preset_operating_point.md``).
-- The 1 ms VDD ramp runs at slow and fast only, the corners that R6 names; at typ it was the longest run
-  of CI (about 35 minutes of CPU and a stall at 517 us).
-- The one-point trim over 30 seeds left CI for ``make trim_seeds``, because it took about a quarter of CI's
-  CPU time.
-- The npn array of bgr_core grew from 25 to 120 devices (Q1 of eight units) to bring the trim over seeds
-  within its range (``failure_trim_seeds.md``).
+- The loop amplifier takes 2.7 uA of the core's current at typ, not 0.7 uA, and eight floor units more
+  while the start-up detector injects, ended by a NOR of SUB_H and the detector's node.
+- The filter's capacitors are 12 pF and 3.3 pF, for a memory of 0.34 in place of about 0.5.
+- The sequencer's window is 12 periods and READY follows after 31 counts; the clock gate also stays shut
+  while VDD_OK is low.
+- Each start-up case is a bench of its own, and the 1 ms ramp runs under its own project row at slow and
+  fast.

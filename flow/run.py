@@ -78,10 +78,10 @@ def main():
     for name in DESIGN_FILES:
         shutil.copy(ROOT / name, work / "design")
 
-    # stock flow
+    # stock flow, on one core because signoff counts the bench as one worker
     with open(work / "flow.log", "w") as log:
         command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={work}/design/config.mk",
-                   f"WORK_HOME={work}", "NUM_CORES=2", "finish"]
+                   f"WORK_HOME={work}", "NUM_CORES=1", "finish"]
         done = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         fail(f"the flow stopped; see {work / 'flow.log'}")

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import MeasureError, read_waves, ripple_pp, settled_value, settling_time
+from . import MeasureError, read_waves, ripple_pp, settled_drift, settled_value, settling_time
 
 
 def parse(arguments):
@@ -17,6 +17,10 @@ def parse(arguments):
     settle.add_argument("--final", type=float)
 
     commands.add_parser("ripple", help="peak-to-peak over the last period, drift removed")
+
+    drift = commands.add_parser("drift", help="last periods' mean less the mean of as many before them")
+    drift.add_argument("--tolerance", type=float, required=True)
+    drift.add_argument("--periods", type=int, default=4)
 
     for command in commands.choices.values():
         command.add_argument("file")
@@ -41,6 +45,9 @@ def measure(options):
             time, value, options.period, options.start, options.tolerance, options.final, stop=options.stop
         )
         return "settling_time", figure
+    if options.command == "drift":
+        figure = settled_drift(time, value, options.period, options.tolerance, options.periods, options.stop)
+        return "drift", figure
     return "ripple_pp", ripple_pp(time, value, options.period, options.stop)
 
 

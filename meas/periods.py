@@ -71,6 +71,30 @@ def settled_value(time, value, period, periods=4, stop=None):
     return float(np.mean(means))
 
 
+def settled_drift(time, value, period, tolerance, periods=4, stop=None):
+    """Mean of the last periods before stop less the mean of as many before them; raises beyond tolerance."""
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError(f"tolerance must be positive, got {tolerance}")
+    if periods < 1:
+        raise MeasureError(f"periods must be at least 1, got {periods}")
+    time, value = checked_record(time, value, period)
+    stop = time[-1] if stop is None else float(stop)
+
+    start = stop - 2 * periods * period
+    if start < time[0] - SLACK * period:
+        raise MeasureError(
+            f"record from {time[0]:.9g} s to {stop:.9g} s is shorter than {2 * periods} periods of {period:.9g} s"
+        )
+    _, means = period_averages(time, value, period, start=start, stop=stop)
+    drift = float(np.mean(means[periods:]) - np.mean(means[:periods]))
+    if abs(drift) > tolerance:
+        raise MeasureError(
+            f"not settled: the {periods} periods before {stop:.9g} s moved {drift:.6g} from the {periods} before "
+            f"them, tolerance {tolerance:.6g}"
+        )
+    return drift
+
+
 def settling_time(time, value, period, start, tolerance, final=None, periods=4, stop=None):
     if not (np.isfinite(tolerance) and tolerance > 0):
         raise MeasureError(f"tolerance must be positive, got {tolerance}")

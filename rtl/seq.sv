@@ -1,6 +1,6 @@
 module seq #(
-    parameter int N_SU = 16,
-    parameter int N_READY = 100
+    parameter int N_SU = 12,
+    parameter int N_READY = 33
 ) (
     input  logic CLK,
     input  logic PD,
@@ -24,8 +24,9 @@ module seq #(
     logic start_window;
 
     // pin clock gate
-    // The gate is the only cell on CLK, so no flop sees an edge while PD is high.
-    assign clock_enable = !PD;
+    // The gate is the only cell on CLK and stays shut while PD is high or VDD is absent, so no flop and no
+    // chopper switch sees an edge then.
+    assign clock_enable = !PD && VDD_OK;
 
     (* keep *)
     sg13g2_lgcp_1 clock_gate (
@@ -60,7 +61,7 @@ module seq #(
         end
 
     // start-up window
-    // The window is open through reset, so the filter's bypass closes as soon as PD falls.
+    // The window is open through reset, so the filter is bypassed from the moment PD falls.
     assign SU_EN = start_window && !PD;
 
 endmodule

@@ -14,6 +14,7 @@ from meas import (
     read_logic,
     read_waves,
     ripple_pp,
+    settled_drift,
     settled_value,
     settling_time,
     slope_fit,
@@ -55,6 +56,14 @@ def exponential(stop, start, final, step, constant, seed=1, per_period=200):
     time = np.unique(np.concatenate(([0.0, start, stop], random)))
     value = final + step * np.exp(-np.clip(time - start, 0.0, None) / constant)
     return time, value
+
+
+def step(stop, before, after, at, edge=1e-9):
+    time, ripple = triangle(stop, 0.5e-3, phase=3.3e-6)
+    edges = [at - edge / 2, at + edge / 2]
+    points = np.unique(np.concatenate((time, edges)))
+    ripple = np.interp(points, time, ripple)
+    return points, before + (after - before) * np.clip((points - edges[0]) / edge, 0.0, 1.0) + ripple
 
 
 def period_settling(step, tolerance, constant):
@@ -156,6 +165,73 @@ def test_settled_value_rejects_short_record():
         settled_value(time, value, PERIOD)
     with pytest.raises(MeasureError):
         settled_value(time, value, PERIOD, periods=0)
+
+
+# settled drift
+
+
+@pytest.mark.parametrize("slope", [2.0, -2.0])
+@pytest.mark.parametrize("periods", [4, 3])
+def test_drift_of_ramp_is_slope_times_window(slope, periods):
+    time, ripple = triangle(200e-6, 0.8e-3, phase=1.1e-6)
+    value = 0.9 + slope * time + ripple
+
+    drift = settled_drift(time, value, PERIOD, 1e-3, periods=periods)
+    assert drift == pytest.approx(slope * periods * PERIOD, rel=1e-9)
+    assert settled_drift(time, value, PERIOD, 1e-3, stop=150e-6) == pytest.approx(slope * 32e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("before, after", [(1.0, 1.0003), (1.0003, 1.0)])
+def test_drift_compares_the_last_window_with_the_one_before(before, after):
+    time, value = step(200e-6, before, after, at=168e-6)
+    assert settled_drift(time, value, PERIOD, 1e-3) == pytest.approx(after - before, rel=1e-4)
+
+    # a step one period earlier leaves a quarter of it in the earlier window
+    time, value = step(200e-6, before, after, at=160e-6)
+    assert settled_drift(time, value, PERIOD, 1e-3) == pytest.approx(0.75 * (after - before), rel=1e-4)
+
+    # a step inside the earlier window's first period is almost all drift, one before it none
+    time, value = step(200e-6, before, after, at=140e-6)
+    assert settled_drift(time, value, PERIOD, 1e-3) == pytest.approx(0.125 * (after - before), rel=1e-4)
+    time, value = step(200e-6, before, after, at=130e-6)
+    assert settled_drift(time, value, PERIOD, 1e-3) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_beyond_tolerance_fails_either_way():
+    time, ripple = triangle(200e-6, 0.8e-3)
+    for slope in (2.0, -2.0):
+        value = 0.9 + slope * time + ripple
+        assert abs(settled_drift(time, value, PERIOD, 65e-6)) == pytest.approx(64e-6, rel=1e-9)
+        with pytest.raises(MeasureError, match="not settled"):
+            settled_drift(time, value, PERIOD, 63e-6)
+
+
+def test_drift_fails_on_a_settling_tail():
+    time, value = exponential(200e-6, 25e-6, 1.1, 0.3, 40e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_drift(time, value, PERIOD, 0.14e-3)
+
+    time, value = exponential(800e-6, 25e-6, 1.1, 0.3, 40e-6)
+    assert abs(settled_drift(time, value, PERIOD, 0.14e-3)) < 1e-7
+
+
+def test_drift_rejects_bad_input():
+    time, value = triangle(200e-6, 1e-3)
+    with pytest.raises(MeasureError, match="shorter"):
+        settled_drift(time, value, PERIOD, 1e-3, stop=60e-6)
+    with pytest.raises(MeasureError, match="shorter"):
+        settled_drift(time, value, PERIOD, 1e-3, periods=13)
+    with pytest.raises(MeasureError):
+        settled_drift(time, value, PERIOD, 1e-3, stop=210e-6)
+    for tolerance in (0.0, -1e-3, np.nan):
+        with pytest.raises(MeasureError, match="tolerance"):
+            settled_drift(time, value, PERIOD, tolerance)
+    with pytest.raises(MeasureError):
+        settled_drift(time, value, PERIOD, 1e-3, periods=0)
+    with pytest.raises(MeasureError):
+        settled_drift(time, np.where(time > 150e-6, np.nan, value), PERIOD, 1e-3)
+    with pytest.raises(MeasureError):
+        settled_drift(time, value[:-1], PERIOD, 1e-3)
 
 
 # ripple
@@ -400,6 +476,23 @@ def test_command_settled_and_ripple(tmp_path):
     assert float(result.stdout.split(" = ")[1]) == pytest.approx(1.2, rel=1e-8)
 
 
+def test_command_drift(tmp_path):
+    time, ripple = triangle(200e-6, 0.8e-3, phase=2.5e-6)
+    path = write_waves(tmp_path / "drift.txt", time, 1.2 - 2.0 * time + ripple)
+
+    result = run("drift", str(path), "--signal", "v(vtemp)", "--period", "8e-6", "--tolerance", "1e-4",
+                 "--name", "vtemp_drift")
+    assert result.returncode == 0, result.stderr
+    name, figure = result.stdout.strip().split(" = ")
+    assert name == "vtemp_drift"
+    assert float(figure) == pytest.approx(-64e-6, rel=1e-4)
+
+    result = run("drift", str(path), "--signal", "v(vtemp)", "--period", "8e-6", "--tolerance", "5e-5")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not settled" in result.stderr
+
+
 @pytest.mark.parametrize(
     "arguments",
     [
@@ -408,6 +501,10 @@ def test_command_settled_and_ripple(tmp_path):
         ["ripple", str(CASES / "waves_named.txt"), "--signal", "v(a)", "--period", "8e-6"],
         ["settled", str(CASES / "waves_ragged.txt"), "--signal", "v(a)", "--period", "8e-6"],
         ["settle", str(CASES / "waves_named.txt"), "--signal", "v(a)", "--period", "8e-6"],
+        ["drift", "waves_missing.txt", "--signal", "v(a)", "--period", "8e-6", "--tolerance", "1e-3"],
+        ["drift", str(CASES / "waves_text.txt"), "--signal", "v(a)", "--period", "8e-6", "--tolerance", "1e-3"],
+        ["drift", str(CASES / "waves_named.txt"), "--signal", "v(a)", "--period", "1e-6", "--tolerance", "1e-3"],
+        ["drift", str(CASES / "waves_named.txt"), "--signal", "v(a)", "--period", "8e-6"],
     ],
 )
 def test_command_fails_loudly(arguments):

@@ -84,9 +84,18 @@ def test_settling_constant_of_a_first_order_rise(tmp_path):
     for constant in (30e-6, 60e-6):
         vtemp = np.where(time > 5e-6, 1.2 * (1 - np.exp(-(time - 5e-6) / constant)), 0.0)
         np.savetxt(tmp_path / "model_wake.txt", np.column_stack([time, vtemp]))
-        settled, found = settling_constant(tmp_path)
+        settled, found, drift = settling_constant(tmp_path)
         assert found == pytest.approx(constant, rel=0.06)
         assert settled == pytest.approx(5e-6 + constant * math.log(1.2 / 1.4e-3), abs=8e-6)
+        assert abs(drift) < 1e-5
+
+
+def test_settling_constant_fails_on_a_run_still_rising(tmp_path):
+    time = np.arange(0.0, 305e-6, 0.5e-6)
+    vtemp = np.where(time > 5e-6, 1.2 * (1 - np.exp(-(time - 5e-6) / 60e-6)), 0.0)
+    np.savetxt(tmp_path / "model_wake.txt", np.column_stack([time, vtemp]))
+    with pytest.raises(MeasureError, match="not settled"):
+        settling_constant(tmp_path)
 
 
 def test_sweeps_read_the_bench():

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES_DIR = ROOT / "tests" / "cases"
 CASES = ["reset", "wake", "pd_pulse", "vdd_ramp", "vdd_drop"]
-N_READY = 100
+N_READY = 33
 FLOP_LIMIT = 11
 
 

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 module seq_harness #(
-    parameter int N_SU = 16,
-    parameter int N_READY = 100
+    parameter int N_SU = 12,
+    parameter int N_READY = 33
 ) (
     input  logic PD,
     input  logic VDD_OK,
@@ -116,8 +116,8 @@ module seq_harness #(
     always @(posedge CLK)
         if (checking) begin
             #1;
-            if (CLK_G !== (PD === 1'b0))
-                fail($sformatf("CLK_G=%b with PD=%b at a rising edge of CLK", CLK_G, PD));
+            if (CLK_G !== (PD === 1'b0 && VDD_OK === 1'b1))
+                fail($sformatf("CLK_G=%b with PD=%b and VDD_OK=%b at a rising edge of CLK", CLK_G, PD, VDD_OK));
         end
 
     initial begin

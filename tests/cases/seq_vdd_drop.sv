@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module seq_vdd_drop;
-    parameter int N_READY = 100;
+    parameter int N_READY = 33;
 
     logic PD = 1'bx;
     logic VDD_OK = 1'bx;

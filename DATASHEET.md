@@ -210,8 +210,8 @@ temperature of 27 C:
 
 1. Set T = 16, wake the macro and wait for READY. Read VTEMP, averaging a few ADC samples.
 2. Read VTEMP at T = 0 and T = 31 in the same way; the step is (V31 - V0) / 31, about 10.9 mV.
-3. The code is 16 + (1.1872 V - V16) / step, rounded and held within 0 to 31. 1.1872 V is the typical
-   transfer at 27 C (`benches/transfer.json`, 14.071 mV/C).
+3. The code is 16 + (1.1854 V - V16) / step, rounded and held within 0 to 31. 1.1854 V is the typical
+   transfer at 27 C (`benches/transfer.json`, 14.068 mV/C).
 4. Store the code and drive T[4:0] with it.
 
 The code moves VTEMP upwards. `trim27` follows this procedure at every corner and then checks the trimmed

@@ -13,7 +13,8 @@ and a two-stage VTEMP stage gives VTEMP = (1 + G) VREF - G VBE with G = 11. A wa
 sg13g2_stdcell gates the chopper clock, holds the start-up window open from the moment PD falls and raises
 READY after a fixed count. A floor reference (a resistor from VDD) keeps the loop amplifier biased whatever
 the core does, and a start-up detector compares a copy of the core's current with a sink from that
-reference and injects into VA until the core carries about 40 % of its current.
+reference and injects into VA until the core carries about 38 % of its current (23 % at slow, 55 % at
+fast); while it injects inside the start-up window, eight more floor units speed the loop amplifier.
 
 ```
  DVDD, sg13g2_stdcell                         VDD, sg13_hv MOS, npn13G2, rsil, rppd, rhigh, cmim

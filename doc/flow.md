@@ -31,16 +31,15 @@ by hand; in CI it is the command bench `flow` of `signoff/thermo.toml`, with no 
 
 ## Results
 
-From `signoff sim signoff/thermo.toml flow --corner typ` on this tree (about 80 s on 8 cores, the flow
-with `NUM_CORES=2`):
+From `signoff sim signoff/thermo.toml flow --corner typ` on this tree, the flow with `NUM_CORES=1`:
 
 | figure | result |
 |---|---|
-| cells | 49, with 11 flops, 1 clock gate, 3 clock buffers and 5 timing repair buffers, and 101 fill cells |
-| core area, utilisation | 1290 um2, 74 % |
+| cells | 40, with 10 flops, 1 clock gate, 3 clock buffers and 3 timing repair buffers, and 108 fill cells |
+| core area, utilisation | 1192 um2, 69 % |
 | violations after detailed routing | 0 |
-| worst setup slack, slow and fast | 7.68 ns (slow; the PD and VDD_OK paths against their 10 ns bound) |
-| worst hold slack, slow and fast | 0.138 ns (fast) |
+| worst setup slack, slow and fast | 7.71 ns (slow; the PD and VDD_OK paths against their 10 ns bound) |
+| worst hold slack, slow and fast | 0.134 ns (fast) |
 
 ## Limits of this run
 

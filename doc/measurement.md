@@ -34,6 +34,23 @@ The ripple drift line passes through the last period average with the slope betw
 averages. A linear drift under a periodic ripple is removed exactly by it, whatever the phase of the period
 boundaries.
 
+## Settled windows
+
+A figure read from the end of a run counts only if the run has stopped moving there. `settled_drift` takes the
+mean of the last periods before the window's end less the mean of as many periods before them, and raises when
+that difference is beyond the bench's tolerance. Every settled bench prints the drift beside its figure.
+
+| bench | signal | periods compared | tolerance | reason |
+|---|---|---|---|---|
+| whole, startup | VTEMP | 4 and 4 | 0.35 mV | a quarter of the 1.4 mV settling band |
+| tempco, the model's transistor runs | VTEMP | 4 and 4 | 0.14 mV | 0.01 C; the sensitivity and the transfer are read to a hundredth of a degree |
+| trim27 | VTEMP | 3 and 3, a held code 1 and 1 | 0.7 mV | 0.05 C, about an eighth of the trim's half step |
+| ripple | VTEMP | 4 and 4 | 0.5 mV | the ripple's drift line removes a steady slope; a larger one means the loop is still ringing |
+| offset, the model's offset run | VB - VA | 4 and 4 | 10 uV | a thirtieth of the 0.3 mV offset limit |
+| active | VDD current | 4 and 4 | 1 uA | under 1 % of the current |
+| loopstep | VBG | 2 and 2 before the step, 4 and 4 after | 1 % of the step | the step's overshoot is read to a percent |
+| model, wake run | VTEMP | 4 and 4 | 0.14 mV | the settling constant is taken from it |
+
 ## Functions
 
 All times are in seconds and all values in the waveform's own unit.
@@ -44,6 +61,7 @@ All times are in seconds and all values in the waveform's own unit.
 | `period_averages(time, value, period, start=None, stop=None)` | `(centres, means)` of each whole period from `start` (default the first sample) up to `stop` (default the last) | the window lies outside the record or holds no whole period; time is not strictly increasing; shapes differ; a value is not finite; the period is not positive |
 | `settled_value(time, value, period, periods=4, stop=None)` | mean of the last `periods` whole periods ending at `stop` (default the last sample) | the record is shorter than `periods` periods, or as for `period_averages` |
 | `settling_time(time, value, period, start, tolerance, final=None, periods=4, stop=None)` | time after `start` at the end of the last period whose average lies outside `tolerance` of `final` (zero when none does) | the last period average is outside tolerance (never settles); fewer than `periods + 1` whole periods follow `start`; fewer than `periods` periods at the end lie within tolerance (record too short); the tolerance is not positive |
+| `settled_drift(time, value, period, tolerance, periods=4, stop=None)` | mean of the last `periods` whole periods before `stop` less the mean of the `periods` before them | the difference is beyond `tolerance` (not settled); fewer than `2 * periods` periods end at `stop`; the tolerance is not positive, or as for `period_averages` |
 | `ripple_pp(time, value, period, stop=None)` | peak-to-peak over the last whole period before `stop`, after the drift line is subtracted | fewer than two whole periods end at `stop` |
 | `slope_fit(x, y)` | `(slope, intercept, residuals)` of the least-squares line | the lengths differ, fewer than two distinct x values, or a value is not finite |
 | `worst(values)` | the value of largest magnitude with its sign | no values, or a value is not finite |
@@ -64,6 +82,7 @@ stderr, nothing on stdout, and exits non-zero.
 python3 -m meas settle FILE --signal 'v(vtemp)' --period 8e-6 --start 0 --tolerance 1.4e-3
 python3 -m meas settled FILE --signal 'v(vtemp)' --period 8e-6 --periods 4
 python3 -m meas ripple FILE --signal 'v(vtemp)' --period 8e-6
+python3 -m meas drift FILE --signal 'v(vtemp)' --period 8e-6 --tolerance 0.35e-3
 ```
 
 | Command | Printed name | Options beyond `FILE --signal --period` |
@@ -71,6 +90,7 @@ python3 -m meas ripple FILE --signal 'v(vtemp)' --period 8e-6
 | `settle` | `settling_time` | `--start`, `--tolerance`, `--final` |
 | `settled` | `settled` | `--periods` |
 | `ripple` | `ripple_pp` | none |
+| `drift` | `drift` | `--tolerance`, `--periods` |
 
 Every command also accepts `--stop`, `--name` to print the figure under another name, and `--names` to give the
 vector names in column order for a file written without a header.

@@ -49,8 +49,8 @@ The `model` bench (`python3 benches/model.py typ`) runs the block decks, compile
 sequencer's RTL, the model and `benches/model_tb.sv` in Icarus, and prints the trim figures from the
 32-code sweep at 27 C, with each step in C by the model's own sensitivity (the least-squares slope through
 -40, 27 and 85 C at code 16). At the corners it is given (typical), it also runs `benches/tempco.sp` at -40,
-0, 27, 55 and 85 C, one ngspice run a temperature, each in its own folder and all five beside the block
-runs, and prints the largest difference between the model's VTEMP and the settled, period-averaged VTEMP
+0, 27, 55 and 85 C, one ngspice run a temperature, each in its own folder, one after another after the
+block runs, and prints the largest difference between the model's VTEMP and the settled, period-averaged VTEMP
 of the transistors at code 16.
 
 | figure | description |

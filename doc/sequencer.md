@@ -24,15 +24,16 @@ The SPICE subcircuit is `.subckt seq CLK PD VDD_OK CLK_G SU_EN READY DVDD VSS`.
 
 | parameter | default | description |
 |---|---|---|
-| N_SU | 16 | periods of CLK_G for which SU_EN is high |
-| N_READY | 100 | periods of CLK_G from reset release until READY rises; must exceed N_SU + 1 |
+| N_SU | 12 | periods of CLK_G for which SU_EN is high |
+| N_READY | 33 | periods of CLK_G from reset release until READY rises; must exceed N_SU + 1 |
 
-The count register is `$clog2(N_READY)` bits wide (7 bits at the default).
+The count register is `$clog2(N_READY)` bits wide (6 bits at the default).
 
 ## Operation
 
-One latch-based clock gate (sg13g2_lgcp_1) sits on CLK and is enabled by the inverse of PD. While PD
-is high, CLK_G is held low and no flop sees a clock edge. Because the gate latches its enable while
+One latch-based clock gate (sg13g2_lgcp_1) sits on CLK and is enabled while PD is low and VDD_OK is
+high. While PD is high or VDD is absent, CLK_G is held low and neither a flop nor a chopper switch sees
+a clock edge. Because the gate latches its enable while
 CLK is low, CLK_G never carries a shortened pulse when PD changes.
 
 The block is reset asynchronously whenever PD is high or VDD_OK is low. The reset is released
@@ -50,8 +51,9 @@ sequence:
 | N_SU + 3 | SU_EN falls, after exactly N_SU periods |
 | N_READY + 2 | READY rises and holds until the next reset |
 
-With the defaults, READY rises 101 to 102 periods of CLK after PD falls (0.81 ms at 125 kHz),
-depending on where in the period PD falls. The count stops once READY is set, so the flops are idle
+With the defaults, READY rises 35 to 36 periods of CLK after PD falls (about 284 us at 125 kHz in the
+wake runs), depending on where in the period PD falls. The count is set by the slowest corner's settling
+with at least 20 us of margin (`whole` at slow). The count stops once READY is set, so the flops are idle
 while the macro is awake and settled. A PD pulse or a drop of VDD_OK at any time restarts the
 sequence from the first edge.
 
@@ -65,11 +67,11 @@ on a pin, any unconnected or undriven input and any cell missing from the kit.
 
 | figure | value |
 |---|---|
-| cells | 36 |
-| flops (sg13g2_dfrbpq_1) | 11 |
+| cells | 35 |
+| flops (sg13g2_dfrbpq_1) | 10 |
 | clock gates (sg13g2_lgcp_1) | 1 |
 | tie cells (sg13g2_tiehi) | 1 |
-| area | 818.3 um2 |
+| area | 760.2 um2 |
 
 ## Co-simulation view
 

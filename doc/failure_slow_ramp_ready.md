@@ -1,0 +1,17 @@
+# READY before VTEMP after a slow VDD ramp
+
+With READY after 33 periods, the 1 ms VDD ramp at slow (ss, -40 C, VDD ramping to 2.7 V with PD low) raises
+READY at 1049 us, while VTEMP settles at about 1130 us (`startup_ramp`, slow, by hand on the schematic
+blocks with the extracted core). The 10 us ramp, the wake from PD and the DVDD-last case pass at slow.
+
+The VDD detector trips at about 2.1 V at slow, so the count starts about 230 us before VDD reaches 2.7 V.
+The loop amplifier's input pair, at a W/L of 0.1 with a tail of 1.3 uA, needs about 1.45 V of VSG above
+VA, so the loop holds its balance only once VDD is within tens of millivolts of 2.7 V. Until then GATE sits
+low, VBG rises to about 1.15 V and VTEMP to about 0.9 V; the start-up window closes at about 880 us, and
+the sample-and-hold brings VTEMP down only after VDD has arrived at 1005 us. The old count of 100 periods hid
+this behind 820 us.
+
+What a repair needs: a count after a power-up that is longer than after a wake from PD, about 47 periods
+at slow, or a VDD-present threshold that tracks the loop's own headroom. The first needs a state that
+survives PD in the sequencer, whose supply is switched off in PD; the second a new detector. Neither is
+built yet, and `startup_slow_ramp` stands in `signoff/pending`.
