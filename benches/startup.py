@@ -21,10 +21,12 @@ CASES = (
     ("dvdd_last", 3, 10e-6, 360e-6),
     ("low_current", 4, 10e-6, 205e-6),
 )
-# The 1 ms ramp stops 340 us after VDD passes 2.3 V, above the detector's 2.2 V.
+# The 1 ms ramp stops 340 us after VDD passes 2.3 V, above the detector's 2.2 V, and at least 100 us after
+# VDD has reached its final value.
 RAMP_START = 5e-6
 VDD_PRESENT = 2.3
 AFTER_PRESENT = 340e-6
+AFTER_RAMP = 100e-6
 TRAN = "tran 0.2u 900u"
 LOW_CURRENT = 0.5e-6
 HOLD_UNTIL = 45e-6
@@ -89,7 +91,8 @@ def main():
         sys.exit(f"startup: no case named {', '.join(unknown)}")
     cases = [case for case in CASES if case[0] in names]
     vdd = float(setting("VDD"))
-    cases = [(name, case, ramp, stop or RAMP_START + ramp * VDD_PRESENT / vdd + AFTER_PRESENT)
+    cases = [(name, case, ramp, stop or max(RAMP_START + ramp * VDD_PRESENT / vdd + AFTER_PRESENT,
+                                            RAMP_START + ramp + AFTER_RAMP))
              for name, case, ramp, stop in cases]
     folder = Path(setting("DIR"))
     # The compiled sequencer is copied beside the decks and named there without a path, because ngspice folds

@@ -36,7 +36,7 @@ fast); while it injects inside the start-up window, eight more floor units speed
 | cell | file | contents |
 |---|---|---|
 | bgr_core | `analog/bgr_core.spice` | 120 npn13G2 units: Q1 of 8, Q2 of 64, Q3 of 32, Q4 of 8 and 8 dummies; R1 of 7 and R2 of 14 rsil units |
-| bgr_bias | `analog/bgr_bias.spice` | PMOS mirror (5, 5, 20, 30 uA and the amplifiers' bias), floor reference, start-up detector, power-down clamps |
+| bgr_bias | `analog/bgr_bias.spice` | PMOS mirror (5, 5, 20, 30 uA and the amplifiers' bias), floor reference, start-up detector and boost, power-down clamps |
 | chop_ota | `analog/chop_ota.spice` | input chopper, PMOS pair and chopped mirror load in series units, Miller stage |
 | sc_lpf | `analog/sc_lpf.spice` | sample on PH1, share on PH2 with half-size dummies, start-up bypass |
 | trim_dac | `analog/trim_dac.spice` | rppd string with 31 equal taps and a 5-level NMOS selection tree |

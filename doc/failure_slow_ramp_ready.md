@@ -15,3 +15,7 @@ What a repair needs: a count after a power-up that is longer than after a wake f
 at slow, or a VDD-present threshold that tracks the loop's own headroom. The first needs a state that
 survives PD in the sequencer, whose supply is switched off in PD; the second a new detector. Neither is
 built yet, and `startup_slow_ramp` stands in `signoff/pending`.
+
+At fast the same case raised READY at 977 us, before VDD had finished its ramp to 3.6 V at 1005 us, and the
+run, which then ended at 984 us, still moved VTEMP by 1 mV in its last 32 us. The case now runs until at
+least 100 us after VDD has reached its final value.

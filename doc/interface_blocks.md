@@ -60,7 +60,7 @@ diffusion because ngspice stalls more often with less (see `failure_crossing_dow
 DVDD ramps of 10 us and 1 ms with VDD up, and a PD pulse. A VDD case passes when OK stayed low
 before the ramp and rose only with VDD at 2.0 V or more. A DVDD case passes when OK rose at least
 2 us after the DVDD detector (net dvdd_low) tripped and with DVDD at 0.85 V or more 2 us before.
-The PD case passes when OK stayed low under PD and rose within 10 us of its release. Schematic, from
+The PD case passes when OK stayed low under PD and rose between 2 and 10 us after its release. Schematic, from
 `signoff sim signoff/thermo.toml downshift --corner CORNER -j 1 --out build/signoff/dsfix_CORNER`:
 
 | corner | cases_ok | i_pd_na | t_ok_us | VDD at OK, 1 ms ramp | DVDD at the trip, 1 ms ramp | DVDD 2 us before OK, 1 ms ramp | current, PD low |
