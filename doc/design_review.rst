@@ -50,8 +50,9 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - function
      - The sequencer is reset while VDD_OK is low; the start-up detector acts whenever the macro is awake.
      - Icarus cases with PD never asserted (``tests/test_seq.py``, and the ``supply_ramp`` case of ``seqtb``
-       around the model); ``startup`` with PD low, a 10 us VDD ramp at every corner and a 1 ms ramp at slow
-       and fast.
+       around the model); ``startup`` with PD low and a 10 us VDD ramp at every corner; project row
+       ``startup_slow_ramp``, a 1 ms ramp at slow and fast, which READY after 33 periods misses
+       (``failure_slow_ramp_ready.md``, in ``signoff/pending``).
    * - R7
      - The level shifter does not flip at ss, -40 C, 1.08 V in, 3.6 V out.
      - function
@@ -119,10 +120,11 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R15
      - The start-up row can't fail its named case and never sees READY.
      - start-up row
-     - ``cases_started`` counts PD falling and the VDD ramp, which must start as a 10 us ramp and, at slow
-       and fast, also as a 1 ms ramp; every named case runs to READY, which must follow VTEMP's settling
-       within 1.4 mV; DVDD last is its own row.
-     - ``startup`` at every corner; project row ``startup_dvdd_last`` on the ``startup_stress`` bench.
+     - ``cases_started`` counts PD falling and the 10 us VDD ramp; the 1 ms ramp at slow and fast and DVDD
+       last are rows of their own; every ramp case runs to READY, which must follow VTEMP's settling within
+       1.4 mV.
+     - ``startup`` at every corner; project rows ``startup_slow_ramp``, ``startup_dvdd_last`` and
+       ``startup_low_current``, each on a bench of its own.
    * - R16
      - The chopped residual follows the CLK duty as Vos x (2D - 1), and no duty range is stated.
      - binding row at a real clock
@@ -190,10 +192,12 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
        before the core arrived at slow, and a fixed count of 100 periods.
      - wake time
      - A boost of the loop amplifier's bias while the detector injects, a filter of shorter memory (12 pF
-       and 3.3 pF), a 12-period window and READY after 33 periods (``failure_wake_boost.md``).
+       and 3.3 pF), a 12-period window and READY after 33 counts (``failure_wake_boost.md``). The shorter
+       count leaves READY early after a 1 ms VDD ramp (``failure_slow_ramp_ready.md``).
      - ``whole`` at every corner: VBG at 1.0 V against the window's end (project row
        ``wake_core_in_window``), and READY within 300 us with 20 us of margin (``wake_ready_time``,
-       ``wake_ready_margin``).
+       ``wake_ready_margin``). In CI VBG passed 1.0 V 51 to 105 us after PD fell, 19 us or more before the
+       window closed, and READY rose at 284 us, 32 us (slow) or more after VTEMP had settled.
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function
@@ -224,7 +228,7 @@ These changes were made after the review of the built macro and have not had one
 - The loop amplifier takes 2.7 uA of the core's current at typ, not 0.7 uA, and eight floor units more
   while the start-up detector injects, ended by a NOR of SUB_H and the detector's node.
 - The filter's capacitors are 12 pF and 3.3 pF, for a memory of 0.34 in place of about 0.5.
-- The sequencer's window is 12 periods and READY follows after 31 counts; the clock gate also stays shut
+- The sequencer's window is 12 periods and READY follows after 33 counts; the clock gate also stays shut
   while VDD_OK is low.
 - Each start-up case is a bench of its own, and the 1 ms ramp runs under its own project row at slow and
   fast.

@@ -10,13 +10,14 @@ fraction of VBG.
 ## Features
 
 - VTEMP = 0.25 V + 14.0 mV/C x (T + 40 C): 0.25 V at -40 C to 2.0 V at 85 C
-- Temperature error after a one-point trim at 27 C within 1.24 C, -40 to 85 C, at every corner
+- Temperature error after a one-point trim at 27 C within 1.23 C, -40 to 85 C, at every corner
 - 5-bit trim in steps of 0.78 C, spanning more than +-12 C, monotonic
-- Chopped bandgap loop: residual offset -0.14 to -0.03 mV (mean +-3 sigma, 30 seeds, slow), against
-  +-5 mV unchopped
-- VTEMP ripple at the chopper frequency below 0.19 mV peak to peak
-- READY 820 us after PD falls, at least 400 us after VTEMP has settled
-- 106 uA from VDD when running, 12 nA from both supplies under PD
+- Chopped bandgap loop: residual offset -0.14 to -0.07 mV (mean +-3 sigma, 30 seeds, slow), against
+  +-5.5 mV unchopped
+- VTEMP ripple at the chopper frequency below 0.32 mV peak to peak
+- READY 284 us after PD falls, at least 32 us after VTEMP has settled, at every corner; 90 nJ a reading at
+  typical
+- 109 uA from VDD when running, 12 nA from both supplies under PD
 - VDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, 125 kHz clock with a duty of 49 to 51 %
 - sg13_hv MOS, npn13G2, rsil, rppd, rhigh and cmim; wake-up sequencer in sg13g2_stdcell
 
@@ -73,8 +74,7 @@ capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 85 C, best case).
 
 Every figure is the worst over the corners named, from the run named:
 
-- **CI** is the `.ci/run` of commit 1e6ba4a in a fresh clone with an empty HOME. Every figure it shares with
-  the `.ci/run` of commit 3945027, the source of the recorded curves below, was the same.
+- **CI** is the `.ci/run` of commit 48219b9 in a fresh clone with an empty HOME and `../shared` beside it.
 - **by hand** is a single `signoff sim signoff/thermo.toml BENCH --corner C` of the bench on this tree.
 
 The source says what was simulated. "Core extracted" means bgr_core and chop_ota extracted from their
@@ -85,42 +85,49 @@ SystemVerilog model with parameters from block runs at the same corner.
 
 | parameter | conditions | limit | result | worst at | run | source |
 |---|---|---|---|---|---|---|
-| temperature error after trim | one-point trim at 27 C, -40 to 85 C, against the typical transfer | +-3.0 C | 1.24 C (codes 17, 18, 15) | typ | CI | core extracted |
-| sensitivity before trim | code 16, fit through -40, 27 and 85 C | 13.58 to 14.42 mV/C | 14.011 to 14.101 mV/C | slow, fast | CI | core extracted |
-| loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.137 to -0.028 mV | slow | CI | core extracted |
-| loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.39 to 4.62 mV | slow | CI | core extracted |
-| VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.185 mV pp | fast, seed 8 | CI | core extracted |
-| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 820 us | every corner | CI | core extracted |
-| READY after settling | READY less the time VTEMP settles | at least 0 | 400 us | slow | CI | core extracted |
-| active current | from VDD, running | 300 uA | 105.6 uA | typ | CI | core extracted |
+| temperature error after trim | one-point trim at 27 C, -40 to 85 C, against the typical transfer | +-3.0 C | 1.23 C (codes 17, 18, 15) | typ | CI | core extracted |
+| sensitivity before trim | code 16, fit through -40, 27 and 85 C | 13.58 to 14.42 mV/C | 14.001 to 14.098 mV/C | slow, fast | CI | core extracted |
+| loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.138 to -0.069 mV | slow | CI | core extracted |
+| loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.45 to 5.78 mV | slow | CI | core extracted |
+| VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.312 mV pp | fast, seed 26 | CI | core extracted |
+| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI | core extracted |
+| READY after settling | READY less the time VTEMP settles | at least 0 | 32 us | slow | CI | core extracted |
+| active current | from VDD, running | 300 uA | 109.3 uA | typ | CI | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
-| outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.015 mV | fast | CI | core extracted, kit-cell sequencer |
+| outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.019 mV | fast | CI | core extracted, kit-cell sequencer |
 | trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
-| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.16 C | fast | CI | model |
+| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.15 C | fast | CI | model |
 | trim reversals | steps not in the direction of the others | 0 | 0 | every corner | CI | model |
-| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.195 mV | typ | CI | model and core extracted |
-| function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.46 C | typ | CI | core extracted |
-| function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.05 to 1.77 C | fast | CI | core extracted |
-| bandgap loop stability | overshoot of the period-averaged step response | 20 % | 7.8 % | fast | CI | core extracted |
+| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.366 mV | typ | CI | model and core extracted |
+| function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.60 C | typ | CI | core extracted |
+| function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.17 to 1.62 C | fast | CI | core extracted |
+| bandgap loop stability | overshoot of the period-averaged step response | 20 % | 0.09 % | fast | CI | core extracted |
 | VTEMP stage stability | phase margin with the ADC load | at least 45 deg | 84.1 deg | fast | CI | core extracted |
-| start-up | PD falling; VDD ramps of 10 us and 1 ms with PD low | 2 cases | 2 cases | every corner | CI | core extracted |
+| start-up | PD falling; a VDD ramp of 10 us with PD low | 2 cases | 2 cases | every corner | CI | core extracted |
 | sequencer bench | wake, PD pulses, VDD drops, VDD ramp with PD low | 0 failures | 0 | | CI | model and RTL |
 | reset test | outputs unknown after reset, from unknown registers | 0 | 0 | | CI | model and RTL |
 | routing | violations after detailed routing | 0 | 0 | | CI | routed sequencer |
-| setup slack | slow and fast, 5 % derate | at least 0 | 7.68 ns | slow | CI | routed sequencer |
-| hold slack | slow and fast, 5 % derate | at least 0 | 0.138 ns | fast | CI | routed sequencer |
-| stretch: temperature error | as above | +-1.5 C | 1.24 C | typ | CI | core extracted |
-| stretch: loop offset | as above | +-0.1 mV | -0.137 mV, missed | slow | CI | core extracted |
+| setup slack | slow and fast, 5 % derate | at least 0 | 7.71 ns | slow | CI | routed sequencer |
+| hold slack | slow and fast, 5 % derate | at least 0 | 0.134 ns | fast | CI | routed sequencer |
+| stretch: temperature error | as above | +-1.5 C | 1.23 C | typ | CI | core extracted |
+| stretch: loop offset | as above | +-0.1 mV | -0.138 mV, missed | slow | CI | core extracted |
 
 ### Project rows
 
 | parameter | conditions | limit | result | worst at | run | source |
 |---|---|---|---|---|---|---|
-| typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | 0.002 C | typ | CI | core extracted |
-| loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.200 mV | slow, 49 % | CI | core extracted |
+| wake within 300 us | PD falling to READY, VTEMP settled before it | 300 us | 284 us | every corner | CI | core extracted |
+| READY margin | READY less the time VTEMP settles | at least 20 us | 32 us | slow | CI | core extracted |
+| core inside the window | VBG past 1.0 V before the filter's bypass opens | at least 0 | 19.5 us | slow | CI | core extracted |
+| chopper after the wake | rising PH1 edges in the last 100 us | at least 12 | 12 | every corner | CI | core extracted |
+| bandgap loop overshoot | as the stability row | 15 % | 0.09 % | fast | CI | core extracted |
+| active current budget | as the active current row | 150 uA | 109.3 uA | typ | CI | core extracted |
+| typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | 0.001 C | typ | CI | core extracted |
+| loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.141 mV | slow, 49 % | CI | core extracted |
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
 | trim span with tap mismatch | 30 seeds | at least 24 C | 24.30 C | typ, seed 28 | CI | schematic |
-| Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.019 V | fast | CI | core extracted |
+| Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.055 V | typ | CI | core extracted |
+| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 0, missed | slow, fast | CI | core extracted |
 | start-up with DVDD last | VDD up, PD low, DVDD ramping | 1 case | 1 | every corner | CI | core extracted |
 | start-up from the low-current point | GATE held 40 us, then let go | 1 case | 1 | every corner | CI | core extracted |
 | level shifter | follows 125 kHz both ways; duty error | flips; 50 ns | flips; 6.8 ns | slow | CI | schematic |
@@ -136,12 +143,13 @@ SystemVerilog model with parameters from block runs at the same corner.
 | parameter | conditions | value | run | source |
 |---|---|---|---|---|
 | VBG | typ, 27 C | 1.068 V | by hand, `model` | unchopped loop at the chopped loop's offset |
-| VTEMP settled after wake, code 16 | typ, slow, fast | 1.1815, 0.2354, 2.0249 V | CI, `whole` | core extracted |
-| VTEMP settled within 1.4 mV after PD falls | typ, slow, fast | 316, 420, 260 us | CI, `whole` | core extracted |
-| READY after a 1 ms VDD ramp starts | slow, fast | 1580, 1508 us (margins 376, 312 us) | CI, `startup` | core extracted |
+| VTEMP settled after wake, code 16 | typ, slow, fast | 1.1796, 0.2336, 2.0227 V | CI, `whole` | core extracted |
+| VTEMP settled within 1.4 mV after PD falls | typ, slow, fast | 196, 252, 164 us | CI, `whole` | core extracted |
+| energy per reading, PD falling to READY, both supplies | typ, slow, fast | 90, 54, 127 nJ | CI, `whole` | core extracted |
+| READY after a 1 ms VDD ramp starts | slow, fast | 1044, 972 us, before VTEMP has settled (missed) | CI, `startup_ramp` | core extracted |
 | VTEMP output noise, 10 Hz to 100 kHz | typ, code 16 | 1.9 mV rms, estimate | by hand, `noise` | schematic, loop unchopped |
 | VTEMP noise density at 1 kHz and 100 kHz | typ, code 16 | 20.6 and 1.2 uV/rtHz, estimate | by hand, `noise` | schematic, loop unchopped |
-| one-point trim over 30 seeds | typ | codes 4 to 31; -7.65 to 2.63 C, seed 1 out of reach | `make trim_seeds` | core extracted |
+| one-point trim over 30 seeds | typ | codes 4 to 31; -7.65 to 2.63 C, seed 1 out of reach | `make trim_seeds`, earlier design | core extracted |
 
 The noise figures are estimates from `.noise` (`make noise`, `benches/noise.sp`): ngspice has no periodic
 noise analysis and its devices are silent in transient runs, so the loop is held unchopped, with its
@@ -149,7 +157,9 @@ chopper frozen in one phase. The amplifier's flicker noise then counts in full b
 which the running macro moves up to 125 kHz, so the low band is overstated.
 
 The one-point trim over 30 seeds is not met: one seed of 30 draws a core Delta VBE 3.4 mV low and needs a
-code above 31 (`doc/failure_trim_seeds.md`). It stands in `signoff/pending`.
+code above 31 (`doc/failure_trim_seeds.md`). That record was made with READY after 100 periods and the
+earlier filter and bias; the core and the trim are the same. It stands in `signoff/pending`, as does the
+early READY after a slow VDD ramp (`doc/failure_slow_ramp_ready.md`).
 
 ## Typical curves
 
@@ -161,13 +171,13 @@ The 32-code trim sweep at 27 C, from the model:
 
 ![trim sweep](doc/curve_trim.png)
 
-Wake-up from PD at typical, from the whole-circuit run (`whole`, `.ci/run` of 3945027, core extracted). PD falls at 5 us; VBG
-starts to rise about 65 us later, VTEMP is within 1.4 mV of its final value at 316 us, and READY rises at
-825 us:
+Wake-up from PD at typical, from the whole-circuit run (`whole`, the `.ci/run` of 586d2c9, core extracted).
+PD falls at 5 us; VBG starts to rise about 20 us later and passes 1.0 V 74 us after PD falls, the filter's
+bypass opens at 124 us, VTEMP is within 1.4 mV of its final value at 196 us and READY rises at 284 us:
 
 ![wake waveform](doc/curve_wake.png)
 
-Chopped loop offset over 30 seeds at slow (`offset`, `.ci/run` of 3945027, core extracted). The limit applies to the mean
+Chopped loop offset over 30 seeds at slow (`offset`, the `.ci/run` of 586d2c9, core extracted). The limit applies to the mean
 +-3 sigma, drawn dotted:
 
 ![loop offset](doc/curve_offset_histogram.png)
@@ -196,12 +206,15 @@ stays below a tenth of that, so the ADC may sample at any phase of CLK. Sample o
 
 While PD is high every branch is off, the outputs sit at ground, and the macro draws about 12 nA at fast.
 CLK may keep running: a clock gate at the pin stops it inside the macro. When PD falls, READY rises after
-the sequencer's count, 820 us at 125 kHz, and VTEMP has settled at least 400 us before that. A PD pulse
-restarts the count; the sequencer bench checks pulses of two and three periods. With PD held low the
-macro also wakes by itself when VDD comes up, even slowly; READY then follows VDD's arrival, and DVDD may
-come up last.
+the sequencer's count, 284 us at 125 kHz, and VTEMP has settled at least 32 us before that (slow). A PD
+pulse restarts the count; the sequencer bench checks pulses of two and three periods. With PD held low
+the macro also wakes by itself when VDD comes up, and DVDD may come up last. After a VDD ramp of 10 us
+READY follows VTEMP's settling, but after a ramp of 1 ms it rose before VTEMP had settled at slow and at
+fast, so a chip whose VDD rises slowly should hold PD high until VDD is up and then wake the macro from
+PD.
 
-For a reading every second, a wake of about 0.9 ms at 106 uA averages about 0.1 uA.
+A reading costs 54 to 127 nJ from both supplies, 90 nJ at typical, from PD falling to READY; one reading a
+second averages about 27 nA from 3.3 V at typical, against 12 nA under PD.
 
 ### One-point trim at 27 C
 
@@ -226,8 +239,8 @@ largest unchopped offset gave -0.200 mV against the 0.3 mV limit. At 48 % that s
 
 ## Sign-off status
 
-`signoff run signoff/thermo.toml --release`, run once on commit 5243408 in a fresh clone, ended SIGNOFF PASS:
-40 of 40 rows met and the three planted faults of that configuration caught. The drawn blocks' own
-configurations passed with `--release` too. The stretch loop offset row (0.1 mV) is missed at -0.137 mV and
-gates nothing. The one-point trim over 30 seeds is not met and is not a row of signoff; it stays open in
-`signoff/pending`.
+On this tree CI's `signoff run signoff/thermo.toml` ends SIGNOFF OPEN: every row is met except
+`startup_slow_ramp`, which stands in `signoff/pending` with the one-point trim over 30 seeds. The stretch
+loop offset row (0.1 mV) is missed at -0.138 mV and gates nothing. The drawn blocks' configurations pass.
+The last `--release` run, on commit 5243408 with READY after 100 periods, ended SIGNOFF PASS with 40 of 40
+rows and three planted faults caught.

@@ -79,48 +79,54 @@ code against the typical transfer below.
 ## Results
 
 `DATASHEET.md` holds the electrical table, the typical curves and the application notes; the tables below
-are the same as its own. **CI** is the `.ci/run` of commit 1e6ba4a in a fresh clone with an empty HOME
-(6665 s, exit 0, SIGNOFF PASS on all three configurations); every figure it shares with the `.ci/run` of
-3945027 was the same. **by hand** is one `signoff sim signoff/thermo.toml BENCH --corner C` on this tree.
-"Core extracted" means bgr_core and chop_ota extracted from their layout,
-capacitance only, with every other block as its schematic.
+are the same as its own. **CI** is the `.ci/run` of commit 48219b9 in a fresh clone with an empty HOME and
+`../shared` beside it (5298 s, exit 0, SIGNOFF OPEN on `signoff/thermo.toml`, SIGNOFF PASS on bgr_core and SIGNOFF PASS on chop_ota). **by hand** is one `signoff sim signoff/thermo.toml BENCH --corner C` on
+this tree. "Core extracted" means bgr_core and chop_ota extracted from their layout, capacitance only, with
+every other block as its schematic.
 
 | parameter | conditions | limit | result | worst at | run | source |
 |---|---|---|---|---|---|---|
-| temperature error after trim | one-point trim at 27 C, -40 to 85 C, against the typical transfer | +-3.0 C | 1.24 C (codes 17, 18, 15) | typ | CI | core extracted |
-| sensitivity before trim | code 16, fit through -40, 27 and 85 C | 13.58 to 14.42 mV/C | 14.011 to 14.101 mV/C | slow, fast | CI | core extracted |
-| loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.137 to -0.028 mV | slow | CI | core extracted |
-| loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.39 to 4.62 mV | slow | CI | core extracted |
-| VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.185 mV pp | fast, seed 8 | CI | core extracted |
-| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 820 us | every corner | CI | core extracted |
-| READY after settling | READY less the time VTEMP settles | at least 0 | 400 us | slow | CI | core extracted |
-| active current | from VDD, running | 300 uA | 105.6 uA | typ | CI | core extracted |
+| temperature error after trim | one-point trim at 27 C, -40 to 85 C, against the typical transfer | +-3.0 C | 1.23 C (codes 17, 18, 15) | typ | CI | core extracted |
+| sensitivity before trim | code 16, fit through -40, 27 and 85 C | 13.58 to 14.42 mV/C | 14.001 to 14.098 mV/C | slow, fast | CI | core extracted |
+| loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.138 to -0.069 mV | slow | CI | core extracted |
+| loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.45 to 5.78 mV | slow | CI | core extracted |
+| VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.312 mV pp | fast, seed 26 | CI | core extracted |
+| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI | core extracted |
+| READY after settling | READY less the time VTEMP settles | at least 0 | 32 us | slow | CI | core extracted |
+| active current | from VDD, running | 300 uA | 109.3 uA | typ | CI | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
-| outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.015 mV | fast | CI | core extracted, kit-cell sequencer |
+| outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.019 mV | fast | CI | core extracted, kit-cell sequencer |
 | trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
-| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.16 C | fast | CI | model |
+| trim span | code 31 less code 0 at 27 C | at least 24 C | 24.15 C | fast | CI | model |
 | trim reversals | steps not in the direction of the others | 0 | 0 | every corner | CI | model |
-| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.195 mV | typ | CI | model and core extracted |
-| function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.46 C | typ | CI | core extracted |
-| function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.05 to 1.77 C | fast | CI | core extracted |
-| bandgap loop stability | overshoot of the period-averaged step response | 20 % | 7.8 % | fast | CI | core extracted |
+| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.366 mV | typ | CI | model and core extracted |
+| function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.60 C | typ | CI | core extracted |
+| function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.17 to 1.62 C | fast | CI | core extracted |
+| bandgap loop stability | overshoot of the period-averaged step response | 20 % | 0.09 % | fast | CI | core extracted |
 | VTEMP stage stability | phase margin with the ADC load | at least 45 deg | 84.1 deg | fast | CI | core extracted |
-| start-up | PD falling; VDD ramps of 10 us and 1 ms with PD low | 2 cases | 2 cases | every corner | CI | core extracted |
+| start-up | PD falling; a VDD ramp of 10 us with PD low | 2 cases | 2 cases | every corner | CI | core extracted |
 | sequencer bench | wake, PD pulses, VDD drops, VDD ramp with PD low | 0 failures | 0 | | CI | model and RTL |
 | reset test | outputs unknown after reset, from unknown registers | 0 | 0 | | CI | model and RTL |
 | routing | violations after detailed routing | 0 | 0 | | CI | routed sequencer |
-| setup slack | slow and fast, 5 % derate | at least 0 | 7.68 ns | slow | CI | routed sequencer |
-| hold slack | slow and fast, 5 % derate | at least 0 | 0.138 ns | fast | CI | routed sequencer |
-| stretch: temperature error | as above | +-1.5 C | 1.24 C | typ | CI | core extracted |
-| stretch: loop offset | as above | +-0.1 mV | -0.137 mV, missed | slow | CI | core extracted |
+| setup slack | slow and fast, 5 % derate | at least 0 | 7.71 ns | slow | CI | routed sequencer |
+| hold slack | slow and fast, 5 % derate | at least 0 | 0.134 ns | fast | CI | routed sequencer |
+| stretch: temperature error | as above | +-1.5 C | 1.23 C | typ | CI | core extracted |
+| stretch: loop offset | as above | +-0.1 mV | -0.138 mV, missed | slow | CI | core extracted |
 
 | parameter | conditions | limit | result | worst at | run | source |
 |---|---|---|---|---|---|---|
-| typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | 0.002 C | typ | CI | core extracted |
-| loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.200 mV | slow, 49 % | CI | core extracted |
+| wake within 300 us | PD falling to READY, VTEMP settled before it | 300 us | 284 us | every corner | CI | core extracted |
+| READY margin | READY less the time VTEMP settles | at least 20 us | 32 us | slow | CI | core extracted |
+| core inside the window | VBG past 1.0 V before the filter's bypass opens | at least 0 | 19.5 us | slow | CI | core extracted |
+| chopper after the wake | rising PH1 edges in the last 100 us | at least 12 | 12 | every corner | CI | core extracted |
+| bandgap loop overshoot | as the stability row | 15 % | 0.09 % | fast | CI | core extracted |
+| active current budget | as the active current row | 150 uA | 109.3 uA | typ | CI | core extracted |
+| typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | 0.001 C | typ | CI | core extracted |
+| loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.141 mV | slow, 49 % | CI | core extracted |
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
 | trim span with tap mismatch | 30 seeds | at least 24 C | 24.30 C | typ, seed 28 | CI | schematic |
-| Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.019 V | fast | CI | core extracted |
+| Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.055 V | typ | CI | core extracted |
+| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 0, missed | slow, fast | CI | core extracted |
 | start-up with DVDD last | VDD up, PD low, DVDD ramping | 1 case | 1 | every corner | CI | core extracted |
 | start-up from the low-current point | GATE held 40 us, then let go | 1 case | 1 | every corner | CI | core extracted |
 | level shifter | follows 125 kHz both ways; duty error | flips; 50 ns | flips; 6.8 ns | slow | CI | schematic |
@@ -131,13 +137,26 @@ capacitance only, with every other block as its schematic.
 | chopper phases | gap between phases | at least 10 ns | 13.4 ns | fast | CI | schematic |
 | chopper phases | slowest 10-90 % edge into 150 fF | 5 ns | 1.82 ns | slow | CI | schematic |
 
-The one-point trim over 30 seeds at typical (`make trim_seeds`) is not met: its codes run 4 to 31 and its
-errors after trim -7.65 to 2.63 C, because seed 1 draws a core Delta VBE 3.4 mV low and needs a code above 31
-(`doc/failure_trim_seeds.md`). It stands in `signoff/pending`, with its two attempts. The wake benches run
-the sequencer's gate-level netlist in Icarus through d_cosim, because the kit cells at transistor level stop
-ngspice at the reset release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the
-logic switch stay at transistor level, and the power-down bench keeps the kit cells too. The settled benches
-start from the wake preset (`doc/failure_preset_operating_point.md`).
+The wake at each corner, from the whole-circuit runs of CI (`whole`, core extracted). The energy is drawn
+from both supplies from PD falling until READY, the cost of one reading.
+
+| corner | READY after PD falls | VTEMP within 1.4 mV | VBG past 1.0 V | window closes | energy per reading |
+|---|---|---|---|---|---|
+| typ | 284 us | 196 us | 74 us | 124 us | 90 nJ |
+| slow | 284 us | 252 us | 105 us | 124 us | 54 nJ |
+| fast | 284 us | 164 us | 51 us | 124 us | 127 nJ |
+
+Two items are not met and stand in `signoff/pending`. After a 1 ms VDD ramp with PD low, READY rises before
+VTEMP has settled at slow and at fast, because the count starts when VDD passes the VDD detector's
+threshold, well before the loop can hold its balance (`doc/failure_slow_ramp_ready.md`). The one-point trim
+over 30 seeds at typical (`make trim_seeds`) is not met: its codes run 4 to 31 and its errors after trim
+-7.65 to 2.63 C, because seed 1 draws a core Delta VBE 3.4 mV low and needs a code above 31
+(`doc/failure_trim_seeds.md`); it has two attempts, and that record predates this design. CI also takes
+longer than its 45-minute aim (`doc/run_times.md`). The wake benches run the sequencer's gate-level
+netlist in Icarus through d_cosim, because the kit cells at transistor level stop ngspice at the reset
+release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the logic switch stay at
+transistor level, and the power-down bench keeps the kit cells too. The settled benches start from the
+wake preset (`doc/failure_preset_operating_point.md`).
 
 The real-number model and its benches are described in `doc/model.md`, its long records in
 `doc/model_records.md`, and the sequencer's trip through OpenROAD in `doc/flow.md`. Planted faults, each a
@@ -161,19 +180,11 @@ specification; `signoff run signoff/bgr_core.toml` and `signoff/chop_ota.toml` c
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
-`signoff run --release` was run on commit 5243408 in a fresh clone, outside CI:
-
-| configuration | verdict | what it judged |
-|---|---|---|
-| `signoff/thermo.toml` | SIGNOFF PASS (6728 s) | spec, 40 of 40 rows; faults, 3 of 3 |
-| `signoff/bgr_core.toml` | SIGNOFF PASS | DRC, LVS, extraction, its row, its fault |
-| `signoff/chop_ota.toml` | SIGNOFF PASS | DRC, LVS, extraction, its row |
-
-Three things stand outside those verdicts. The stretch row on the loop offset (0.1 mV) is missed at -0.137
-mV; a stretch row gates nothing. The one-point trim over 30 seeds is a make target, not a row of signoff,
-and stays open in `signoff/pending` as `trim_seeds` with its two attempts. The lock check was not
-applicable there, because a clone outside the project's folder has no `../shared/lock`; `signoff lock` in
-the project's folder passes.
+On this tree the design is not yet signed off: CI's `signoff run signoff/thermo.toml` ends SIGNOFF OPEN, with
+`startup_slow_ramp` missed and listed in `signoff/pending`, while both drawn blocks pass. The stretch row on
+the loop offset (0.1 mV) is missed at -0.138 mV; a stretch row gates nothing. The last `signoff run
+--release` was made on commit 5243408, an earlier design with READY after 100 periods: SIGNOFF PASS on all
+three configurations, 40 of 40 rows and 3 of 3 faults on `signoff/thermo.toml`.
 
 ## Commands
 

@@ -19,5 +19,7 @@ loop settles without it before the window closes; the step at the window's end f
 **Released early at slow.** The detector lets go at about 23 % of the core's current at slow, so the last
 part of the start-up runs on the plain bias. The input pair, at a W/L of 0.1, has about 1 uS of gm there,
 and a 20 mV error moves GATE by only 3 mV/us. VBG passed 1.0 V at 104 us, 3 us before the window closed,
-and VTEMP settled at 252 us, 16 us before READY (`whole`, slow, by hand). The window was lengthened from
-10 to 12 periods, so the core arrives inside it at every corner.
+and VTEMP settled at 252 us, 16 us before READY at 31 counts (`whole`, slow, by hand). The window was
+lengthened from 10 to 12 periods, so the core arrives inside it at every corner (19 us before it closes at
+slow), and READY moved to 33 counts, 284 us, because VTEMP still settled at 252 us: the sampled loop's root
+at slow is about 0.67 a period.

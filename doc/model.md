@@ -60,28 +60,28 @@ of the transistors at code 16.
 | trim_reversals | steps that are zero or against the others |
 | vtemp_err_mV | largest model less transistors at code 16 (typical only) |
 
-The runs of `signoff sim signoff/thermo.toml model --corner C` that `make model_records` made on this tree
-gave the results below, schematic blocks with the bandgap core extracted (capacitance only).
+The model bench's runs in the `.ci/run` of 48219b9 gave the results below, schematic blocks with the bandgap core
+extracted (capacitance only).
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| VBG at 27 C | 1.0678 V | 1.0714 V | 1.0666 V |
+| VBG at 27 C | 1.0676 V | 1.0711 V | 1.0663 V |
 | stage gain G | 10.998 | 10.998 | 10.998 |
-| loop offset, chopped | -0.068 mV | -0.075 mV | -0.074 mV |
+| loop offset, chopped | -0.099 mV | -0.103 mV | -0.108 mV |
 | VDD detector trip | 2.29 V | 2.08 V | 2.49 V |
-| settling lag | 36.8 us | 70.0 us | 26.4 us |
+| settling lag | 29.7 us | 43.6 us | 22.0 us |
 | sensitivity of the model | 14.069 mV/C | 14.008 mV/C | 14.103 mV/C |
-| trim step, largest and smallest | 0.784 and 0.778 C | 0.787 and 0.785 C | 0.782 and 0.777 C |
-| trim span | 24.21 C | 24.37 C | 24.16 C |
+| trim step, largest and smallest | 0.784 and 0.777 C | 0.787 and 0.785 C | 0.782 and 0.777 C |
+| trim span | 24.21 C | 24.37 C | 24.15 C |
 | trim reversals | 0 | 0 | 0 |
-| model against transistors, -40 / 0 / 27 / 55 / 85 C | 0.098 / 0.172 / 0.069 / 0.030 / 0.195 mV | | |
+| model against transistors, -40 / 0 / 27 / 55 / 85 C | -0.259 / -0.007 / -0.016 / 0.058 / 0.366 mV | | |
 
-With the trim picked at 27 C the model chooses codes 17, 18 and 15 at
-typ, slow and fast (`doc/model_records.md`), the codes that `trim27` picked on the transistors in CI.
+With the trim picked at 27 C the model chose codes 17, 18 and 15 at typ, slow and fast in the records of
+the earlier design (`doc/model_records.md`, not made again for this one), the codes that `trim27` picks on
+the transistors in CI now.
 
-The chopped offset run goes in its own folder beside the block decks. With it alone beside them the bench
-took 125 s of wall time at fast; at typical, with the five transistor runs as well, it took 213 s before
-the offset run was moved beside the block decks, and was not timed again after.
+The bench runs its decks one after another, one ngspice process at a time, because signoff counts it as one
+worker; its CPU time is in `doc/run_times.md`.
 
 ## Long records
 
