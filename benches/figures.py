@@ -100,7 +100,7 @@ def whole(wake=5e-6):
     logic = logic_known("whole_logic.txt", time[-1])
     start = first_period_after(wake)
     stop = last_period_end(time[-1])
-    drift = settled_drift(time, data["vtemp"], PERIOD, WAKE_DRIFT, stop=stop)
+    drift = checked_drift("VTEMP", time, data["vtemp"], WAKE_DRIFT, stop=stop)
     final = settled_value(time, data["vtemp"], PERIOD, stop=stop)
     settled = start + settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=final,
                                     stop=stop) + PERIOD

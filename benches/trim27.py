@@ -8,7 +8,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from attempt import SimulationError, run_until_complete
-from meas import MeasureError, read_waves, settled_drift, settled_value, worst
+from figures import checked_drift
+from meas import MeasureError, read_waves, settled_value, worst
 
 PERIOD = 8e-6
 SETTLE = 137e-6
@@ -69,10 +70,7 @@ def simulate(name, temperature, schedule, stop):
 
 
 def window(data, stop, label, drifts, periods=3, compared=3):
-    try:
-        drifts.append(settled_drift(data["time"], data["vtemp"], PERIOD, DRIFT, periods=compared, stop=stop))
-    except MeasureError as error:
-        raise MeasureError(f"{label}: {error}") from None
+    drifts.append(checked_drift(label, data["time"], data["vtemp"], DRIFT, periods=compared, stop=stop))
     return settled_value(data["time"], data["vtemp"], PERIOD, periods=periods, stop=stop)
 
 
