@@ -51,8 +51,8 @@ sequence:
 | N_SU + 3 | SU_EN falls, after exactly N_SU periods |
 | N_READY + 2 | READY rises and holds until the next reset |
 
-With the defaults, READY rises 35 to 36 periods of CLK after PD falls (about 284 us at 125 kHz in the
-wake runs), depending on where in the period PD falls. The count is set by the slowest corner's settling
+With the defaults, READY rises 35 to 36 periods of CLK after PD falls (284 us at 125 kHz in CI's
+`whole` runs, transistor level with the extracted core), depending on where in the period PD falls. The count is set by the slowest corner's settling
 with at least 20 us of margin (`whole` at slow). The count stops once READY is set, so the flops are idle
 while the macro is awake and settled. A PD pulse or a drop of VDD_OK at any time restarts the
 sequence from the first edge.
