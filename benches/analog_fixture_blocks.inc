@@ -1,6 +1,6 @@
 .include supplies.inc
 
-* awake, starting from the wake preset as in awake_fixture.inc
+* awake, starting from 25 us with the start-up bypass closed
 VPD PD 0 0
 VCLKG CLKGS 0 pwl(0 {dvdd} 1u {dvdd} {1u+2.5n} 0 5u 0 {5u+2.5n} {dvdd} 9u {dvdd} r=1u)
 RCLKG CLKGS CLK_G 1k

@@ -1,15 +1,25 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-ATTEMPTS = ((None, None), (None, "cshunt=1e-16"), ("0.1u", None), ("0.05u", None))
 STALL = "Timestep too small"
-# A deck may loosen the tolerance for its first attempt only, so a run that stalls with it goes on at the
+# A deck may loosen the tolerance for its first attempts, so a run that stalls with it goes on at the
 # project's own.
-FIRST_ATTEMPT_ONLY = ".options reltol=1e-3"
+LOOSE = ".options reltol=1e-3"
+# loose, step limit, extra option
+ATTEMPTS = (
+    (True, None, None),
+    (True, None, "cshunt=1e-16"),
+    (True, "0.1u", None),
+    (False, None, None),
+    (False, None, "cshunt=1e-16"),
+    (False, "0.1u", None),
+    (False, "0.05u", None),
+)
 FATAL = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|no such command|Unable to open")
 
 
@@ -29,9 +39,9 @@ def body(deck):
     return resolved
 
 
-def adjusted(lines, limit, option, first):
-    if not first:
-        lines = [line for line in lines if line.strip() != FIRST_ATTEMPT_ONLY]
+def adjusted(lines, limit, option, loose):
+    if not loose:
+        lines = [line for line in lines if line.strip() != LOOSE]
     if limit is not None:
         lines = [re.sub(r"^(\s*tran\s+\S+\s+\S+)\s*$", rf"\1 0 {limit}", line) for line in lines]
     if option is not None:
@@ -45,11 +55,12 @@ class SimulationError(Exception):
 
 def run_until_complete(folder, name, deck_for):
     """Run the deck that deck_for() gives, as NAME_N.sp in folder, and return the attempt that completed."""
-    # A run that stalls is repeated with 0.1 fF on every node, then with tighter step limits, because ngspice
-    # stalls at a few chopper edges with the kit's models. Every figure still comes from a run that completed.
-    for attempt, (limit, option) in enumerate(ATTEMPTS, start=1):
+    # A run that stalls is repeated with 0.1 fF on every node or a step limit, then at the project's
+    # tolerance, because ngspice stalls at a few chopper edges and at the wake with the kit's HBT model, at a
+    # point that moves with any change of step. Every figure still comes from a run that completed.
+    for attempt, (loose, limit, option) in enumerate(ATTEMPTS, start=1):
         stem = f"{name}_{attempt}"
-        (folder / f"{stem}.sp").write_text("\n".join(adjusted(deck_for(), limit, option, attempt == 1)) + "\n")
+        (folder / f"{stem}.sp").write_text("\n".join(adjusted(deck_for(), limit, option, loose)) + "\n")
         done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (folder / f"{stem}.log").write_text(log)
@@ -68,6 +79,20 @@ def deck_lines(deck, parameters=""):
         parameters = f"duty={os.environ['SIGNOFF_DUTY']} {parameters}"
     corner = f".param vdd={setting('VDD')} dvdd={setting('DVDD')} {parameters}".rstrip()
     return [f"* {deck.stem}", f".include {setting('HEADER')}", f".include {setting('NETLIST')}", *text, corner, ".end"]
+
+
+def cosim_include(folder, prefix):
+    """A copy of the sequencer's d_cosim include in folder, naming the compiled sequencer copied beside it as
+    prefix + its name, from the folder where ngspice runs."""
+    # The compiled sequencer is copied beside the decks and named there without a path, because ngspice folds
+    # the .model line to lower case and a project path with capitals is then not found.
+    shutil.copy(HERE.parent / "build" / "seq" / "seq_cosim.vvp", folder / "seq_cosim.vvp")
+    text = (HERE / "seq_cosim.inc").read_text()
+    if "$ROOT/build/seq/seq_cosim.vvp" not in text:
+        raise SimulationError("benches/seq_cosim.inc no longer names $ROOT/build/seq/seq_cosim.vvp")
+    include = folder / "seq_cosim.inc"
+    include.write_text(text.replace("$ROOT/build/seq/", prefix))
+    return include
 
 
 def report(folder, arguments):

@@ -12,6 +12,7 @@ from meas import MeasureError, first_unknown, period_averages, read_logic, read_
 
 PERIOD = 8e-6
 FIRST_EDGE = 1e-6
+AWAKE_FIRST_EDGE = 2e-6
 SLOPE = 14.0e-3
 SETTLE_TOLERANCE = 1.4e-3
 WAKE_DRIFT = 0.35e-3
@@ -45,8 +46,8 @@ def first_period_after(time):
     return FIRST_EDGE + PERIOD * math.ceil((time - FIRST_EDGE) / PERIOD - 1e-9)
 
 
-def last_period_end(time):
-    return FIRST_EDGE + PERIOD * math.floor((time - FIRST_EDGE) / PERIOD + 1e-9)
+def last_period_end(time, first_edge=FIRST_EDGE):
+    return first_edge + PERIOD * math.floor((time - first_edge) / PERIOD + 1e-9)
 
 
 def rising_edge(time, value, level, after):
@@ -161,7 +162,7 @@ def tempco(temperatures=(-40.0, 0.0, 27.0, 55.0, 85.0)):
 def ripple():
     data = waves("ripple.txt", ["vtemp", "gate"])
     time = data["time"]
-    stop = last_period_end(time[-1])
+    stop = last_period_end(time[-1], AWAKE_FIRST_EDGE)
     drift = checked_drift("VTEMP", time, data["vtemp"], RIPPLE_DRIFT, stop=stop)
     show("ripple_mVpp", ripple_pp(time, data["vtemp"], PERIOD, stop=stop) * 1e3)
     show("vtemp_drift_mV", drift * 1e3)
@@ -186,19 +187,33 @@ def powerdown():
     show("outputs_max_mV", max(np.max(np.abs(data[name][window])) for name in ("vbg", "vtemp", "ready")) * 1e3)
 
 
-def offset(chopped_from, dc_window):
+def held_offset():
+    """VB - VA with the loop held in its first phase, from the operating point that awake_start.inc writes."""
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "held_offset.txt"
+    try:
+        rows = path.read_text().split("\n")
+    except OSError as error:
+        raise MeasureError(f"{path.name}: {error.strerror}") from error
+    rows = [row.split() for row in rows if row.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise MeasureError(f"{path.name} does not hold one operating point")
+    try:
+        value = float(rows[0][1])
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: {rows[0][1]!r} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{path.name} holds {value}")
+    return value
+
+
+def offset(chopped_from):
     data = waves("offset.txt", ["error"])
     time = data["time"]
     centres, means = period_averages(time, data["error"], PERIOD, start=chopped_from)
     drift = checked_drift("VB - VA", time, data["error"], OFFSET_DRIFT, stop=centres[-1] + PERIOD / 2)
     show("offset_mV", float(np.mean(means[-4:])) * 1e3)
     show("offset_drift_uV", drift * 1e6)
-
-    # the held phase is static, so its samples are averaged as they are
-    inside = (time >= dc_window[0]) & (time <= dc_window[1])
-    if not inside.any():
-        raise MeasureError("no sample in the unchopped window")
-    show("offset_dc_mV", float(np.mean(data["error"][inside])) * 1e3)
+    show("offset_dc_mV", held_offset() * 1e3)
 
 
 def loopstep(step_at):
@@ -280,7 +295,7 @@ if __name__ == "__main__":
         if command in figures:
             figures[command]()
         elif command == "offset":
-            offset(float(arguments[0]), (float(arguments[1]), float(arguments[2])))
+            offset(float(arguments[0]))
         elif command == "loopstep":
             loopstep(float(arguments[0]))
         elif command == "startup":

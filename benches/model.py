@@ -19,7 +19,7 @@ from meas import MeasureError, period_averages, read_waves, settled_value, settl
 
 PERIOD = 8e-6
 WAKE = 5e-6
-OFFSET_FROM = 1e-6
+OFFSET_FROM = 2e-6
 SETTLE_TOLERANCE = 1.4e-3
 WAKE_DRIFT = 0.14e-3
 TEMPERATURES = (-40.0, 0.0, 27.0, 55.0, 85.0)

@@ -29,7 +29,7 @@ def main():
         sys.exit(f"offset_duty: {error}")
     print(f"seed = {seed}")
     print(f"attempts = {attempt}")
-    report(folder, ["offset", "1e-6", "0", "0.9e-6"])
+    report(folder, ["offset", "2e-6"])
 
 
 if __name__ == "__main__":

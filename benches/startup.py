@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from attempt import SimulationError, deck_lines, report, run_until_complete, setting
+from attempt import SimulationError, cosim_include, deck_lines, report, run_until_complete, setting
 from meas import MeasureError
 
 # name, deck case, VDD ramp time, stop time
@@ -95,14 +95,10 @@ def main():
                                             RAMP_START + ramp + AFTER_RAMP))
              for name, case, ramp, stop in cases]
     folder = Path(setting("DIR"))
-    # The compiled sequencer is copied beside the decks and named there without a path, because ngspice folds
-    # the .model line to lower case and a project path with capitals is then not found.
-    shutil.copy(ROOT / "build" / "seq" / "seq_cosim.vvp", folder / "seq_cosim.vvp")
-    text = (ROOT / "benches" / "seq_cosim.inc").read_text()
-    if "$ROOT/build/seq/seq_cosim.vvp" not in text:
-        sys.exit("startup: benches/seq_cosim.inc no longer names $ROOT/build/seq/seq_cosim.vvp")
-    cosim = folder / "seq_cosim.inc"
-    cosim.write_text(text.replace("$ROOT/build/seq/", "../"))
+    try:
+        cosim = cosim_include(folder, "../")
+    except SimulationError as error:
+        sys.exit(f"startup: {error}")
 
     extra = {}
     if "low_current" in names:

@@ -4,6 +4,9 @@ start-up of the whole macro: PD falling, VDD ramping with PD low, DVDD rising la
 .include trim_static.inc
 .param vdd=3.3 dvdd=1.2 code=16 case=1 tramp=10u
 
+* the first attempts run at a reltol of 1e-3 (benches/attempt.py, doc/run_times.md)
+.options reltol=1e-3
+
 * case 1 wakes from PD with both supplies up, case 2 ramps VDD over tramp with PD low, case 3 ramps DVDD
 * in 10 us with VDD up and PD low, case 4 wakes from PD with GATE held at the core's low-current point
 VVDD VDDS 0 pwl(0 {case==2 ? 0 : vdd} 5u {case==2 ? 0 : vdd} {5u+tramp} {vdd})

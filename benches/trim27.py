@@ -7,12 +7,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from attempt import SimulationError, run_until_complete
+from attempt import LOOSE, SimulationError, run_until_complete
 from figures import checked_drift
 from meas import MeasureError, read_waves, settled_value, worst
 
 PERIOD = 8e-6
-SETTLE = 137e-6
+SETTLE = 138e-6
 HOLD = 32e-6
 DRIFT = 0.7e-3
 TEMPERATURES = (-40.0, 27.0, 85.0)
@@ -54,11 +54,13 @@ def simulate(name, temperature, schedule, stop):
             f".include {environment('NETLIST')}",
             f".include {ROOT}/analog/thermo_top.spice",
             f".include {ROOT}/benches/awake_fixture.inc",
-            f".param vdd={environment('VDD')} dvdd={dvdd} tpreset=25u",
+            f".param vdd={environment('VDD')} dvdd={dvdd}",
+            LOOSE,
             *trim_sources(schedule, dvdd),
             ".control",
             "optran 1 1 1 100n 300u 0",
             f"set temp = {temperature:g}",
+            f".include {ROOT}/benches/awake_start.inc",
             "save v(vtemp)",
             f"tran 0.2u {stop:.9g}",
             "rusage all",

@@ -5,6 +5,9 @@ whole macro woken from power-down at code 16
 .include trim_static.inc
 .param vdd=3.3 dvdd=1.2 code=16 twake=5u
 
+* the first attempts run at a reltol of 1e-3 (benches/attempt.py, doc/run_times.md)
+.options reltol=1e-3
+
 .control
 save v(vtemp) v(ready) v(vbg) v(xdut.xanalog.xota.o1) v(xdut.xanalog.ph1) i(vvdd) i(vdvdd)
 tran 0.2u 345u

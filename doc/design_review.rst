@@ -75,8 +75,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R10
      - About 170 settled transients exceed the CI target.
      - CI time
-     - Settled runs start from the wake preset and last 200 us; the 30-seed trim run and the model's long
-       records are make targets; the model bench runs its five transistor runs beside its block runs.
+     - Settled runs start from the mean of the loop's two held phases and last 136 to 152 us, at a reltol
+       of 1e-3 first; the 30-seed trim run and the model's long records are make targets.
      - CI wall time in ``doc/run_times.md``.
    * - R11
      - The kit-cell sequencer at transistor level stops ngspice within 5 us of PD falling, so the whole circuit

@@ -156,7 +156,7 @@ longer than its 45-minute aim (`doc/run_times.md`). The wake benches run the seq
 netlist in Icarus through d_cosim, because the kit cells at transistor level stop ngspice at the reset
 release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the logic switch stay at
 transistor level, and the power-down bench keeps the kit cells too. The settled benches start from the
-wake preset (`doc/failure_preset_operating_point.md`).
+chopped loop's balance, the mean of the loop held in each phase (`doc/run_times.md`).
 
 The real-number model and its benches are described in `doc/model.md`, its long records in
 `doc/model_records.md`, and the sequencer's trip through OpenROAD in `doc/flow.md`. Planted faults, each a

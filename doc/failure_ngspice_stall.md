@@ -21,9 +21,10 @@ What was found in by-hand runs of the schematic in a scratch folder (those decks
   trapezoidal integration, KLU, smooth sources without breakpoints and a 10 to 20 ns step limit each moved
   the stall without removing it.
 
-The fix that holds is to keep each run short. Settled benches start from the wake preset, whose operating
-point is the loop closed through the start-up bypass with the chopper held in PH1, and run 200 us, about
-25 chopper periods, which settles VTEMP to well under 0.1 mV. The whole-circuit and start-up benches, which
+The fix that holds is to keep each run short. Settled benches start from the mean of the loop's two held
+phases and run 136 to 152 us, 17 to 19 chopper periods, which settles VTEMP to about 0.1 mV (the start is
+described in `run_times.md`). A stall repeats the run with a perturbed step or at the project's tolerance
+(`benches/attempt.py`). The whole-circuit and start-up benches, which
 must wake from PD, stalled within 5 us of PD falling, at the first clock edge or as VDD_OK rose, as long as
 they ran the kit-cell sequencer at transistor level. They now run the sequencer's gate-level netlist in
 Icarus through d_cosim (`failure_cosim.md`), with the level shifters, the logic switch and every analog block
