@@ -11,7 +11,7 @@ current from VDD, awake and settled
 optran 1 1 1 100n 300u 0
 .include awake_start.inc
 save i(vvdd)
-tran 0.2u 138u
+tran 0.2u 122u
 rusage all
 wrdata active.txt i(vvdd)
 .endc

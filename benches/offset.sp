@@ -15,7 +15,7 @@ loop amplifier offset: held in one phase, then chopped with its filter
 optran 1 1 1 100n 300u 0
 .include awake_start.inc
 save v(xdut.vb) v(xdut.va)
-tran 0.2u 138u
+tran 0.2u 122u
 rusage all
 let error = v(xdut.vb) - v(xdut.va)
 wrdata offset.txt error

@@ -13,7 +13,7 @@ VTEMP ripple at the chopper frequency, settled
 optran 1 1 1 100n 300u 0
 .include awake_start.inc
 save v(vtemp) v(xdut.gate)
-tran 0.2u 138u
+tran 0.2u 122u
 rusage all
 wrdata ripple.txt v(vtemp) v(xdut.gate)
 .endc

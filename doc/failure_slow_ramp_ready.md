@@ -11,10 +11,16 @@ low, VBG rises to about 1.15 V and VTEMP to about 0.9 V; the start-up window clo
 the sample-and-hold brings VTEMP down only after VDD has arrived at 1005 us. The old count of 100 periods hid
 this behind 820 us.
 
-What a repair needs: a count after a power-up that is longer than after a wake from PD, about 47 periods
-at slow, or a VDD-present threshold that tracks the loop's own headroom. The first needs a state that
-survives PD in the sequencer, whose supply is switched off in PD; the second a new detector. Neither is
-built yet, and `startup_slow_ramp` stands in `signoff/pending`.
+What a repair needs: a count after a power-up that is longer than after a wake from PD, about 47 periods at
+slow, or a VDD-present threshold that tracks the loop's own headroom. The first needs no state that survives
+PD: in the ramp case PD is low and the sequencer is powered while VDD_OK is still low, so a flop on CLK_G that
+holds its value, set asynchronously by VDD_OK low and reset by PD, can pick the longer count, and a wake from
+PD, with VDD_OK already high, keeps the short one. The kit's flop with both an asynchronous set and reset is
+the scan flop, and the flop's state as the switched logic supply returns needs its own case in the reset test.
+At fast the count from the detector's trip at about 2.2 V must also outlast the rest of the ramp, about 390
+us, so the power-up count would be about 64 periods. The longer count also lengthens the VDD-ramp and
+DVDD-last cases by about 200 us each. The second needs a new detector. Neither is built yet, and
+`startup_slow_ramp` stands in `signoff/pending` with one attempt.
 
 At fast the same case raised READY at 977 us, before VDD had finished its ramp to 3.6 V at 1005 us, and the
 run, which then ended at 984 us, still moved VTEMP by 1 mV in its last 32 us. The case now runs until at
