@@ -75,7 +75,7 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
    * - R10
      - About 170 settled transients exceed the CI target.
      - CI time
-     - Settled runs start from the mean of the loop's two held phases and last 136 to 152 us, at a reltol
+     - Settled runs start from the mean of the loop's two held phases and last 122 to 154 us, at a reltol
        of 1e-3 first; the 30-seed trim run and the model's long records are make targets.
      - CI wall time in ``doc/run_times.md``.
    * - R11

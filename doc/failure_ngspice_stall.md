@@ -22,7 +22,7 @@ What was found in by-hand runs of the schematic in a scratch folder (those decks
   the stall without removing it.
 
 The fix that holds is to keep each run short. Settled benches start from the mean of the loop's two held
-phases and run 136 to 152 us, 17 to 19 chopper periods, which settles VTEMP to about 0.1 mV (the start is
+phases and run 122 to 154 us, 15 to 19 chopper periods, which settles VTEMP to about 0.1 mV (the start is
 described in `run_times.md`). A stall repeats the run with a perturbed step or at the project's tolerance
 (`benches/attempt.py`). The whole-circuit and start-up benches, which
 must wake from PD, stalled within 5 us of PD falling, at the first clock edge or as VDD_OK rose, as long as
