@@ -74,7 +74,7 @@ capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 85 C, best case).
 
 Every figure is the worst over the corners named, from the run named:
 
-- **CI** is the `.ci/run` of commit 48219b9 in a fresh clone with an empty HOME and `../shared` beside it.
+- **CI** is the `.ci/run` of commit c2c89c2 in a fresh clone with an empty HOME and `../shared` beside it.
 - **by hand** is a single `signoff sim signoff/thermo.toml BENCH --corner C` of the bench on this tree.
 
 The source says what was simulated. "Core extracted" means bgr_core and chop_ota extracted from their
@@ -86,10 +86,10 @@ SystemVerilog model with parameters from block runs at the same corner.
 | parameter | conditions | limit | result | worst at | run | source |
 |---|---|---|---|---|---|---|
 | temperature error after trim | one-point trim at 27 C, -40 to 85 C, against the typical transfer | +-3.0 C | 1.23 C (codes 17, 18, 15) | typ | CI | core extracted |
-| sensitivity before trim | code 16, fit through -40, 27 and 85 C | 13.58 to 14.42 mV/C | 14.001 to 14.098 mV/C | slow, fast | CI | core extracted |
-| loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.138 to -0.069 mV | slow | CI | core extracted |
-| loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.45 to 5.78 mV | slow | CI | core extracted |
-| VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.312 mV pp | fast, seed 26 | CI | core extracted |
+| sensitivity before trim | code 16, fit through -40, 27 and 85 C | 13.58 to 14.42 mV/C | 14.001 to 14.097 mV/C | slow, fast | CI | core extracted |
+| loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.137 to -0.070 mV | slow | CI | core extracted |
+| loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.47 to 5.77 mV | slow | CI | core extracted |
+| VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.315 mV pp | fast, seed 26 | CI | core extracted |
 | wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI | core extracted |
 | READY after settling | READY less the time VTEMP settles | at least 0 | 32 us | slow | CI | core extracted |
 | active current | from VDD, running | 300 uA | 109.3 uA | typ | CI | core extracted |
@@ -98,7 +98,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
 | trim span | code 31 less code 0 at 27 C | at least 24 C | 24.15 C | fast | CI | model |
 | trim reversals | steps not in the direction of the others | 0 | 0 | every corner | CI | model |
-| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.366 mV | typ | CI | model and core extracted |
+| model against transistors | code 16 at -40, 0, 27, 55 and 85 C | 4.2 mV | 0.307 mV | typ | CI | model and core extracted |
 | function at typical | whole circuit woken from PD, code 16 | +-3 C | -0.60 C | typ | CI | core extracted |
 | function at every corner | whole circuit woken from PD, code 16 | +-12 C | -1.17 to 1.62 C | fast | CI | core extracted |
 | bandgap loop stability | overshoot of the period-averaged step response | 20 % | 0.09 % | fast | CI | core extracted |
@@ -110,7 +110,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | setup slack | slow and fast, 5 % derate | at least 0 | 7.71 ns | slow | CI | routed sequencer |
 | hold slack | slow and fast, 5 % derate | at least 0 | 0.134 ns | fast | CI | routed sequencer |
 | stretch: temperature error | as above | +-1.5 C | 1.23 C | typ | CI | core extracted |
-| stretch: loop offset | as above | +-0.1 mV | -0.138 mV, missed | slow | CI | core extracted |
+| stretch: loop offset | as above | +-0.1 mV | -0.137 mV, missed | slow | CI | core extracted |
 
 ### Project rows
 
@@ -122,8 +122,8 @@ SystemVerilog model with parameters from block runs at the same corner.
 | chopper after the wake | rising PH1 edges in the last 100 us | at least 12 | 12 | every corner | CI | core extracted |
 | bandgap loop overshoot | as the stability row | 15 % | 0.09 % | fast | CI | core extracted |
 | active current budget | as the active current row | 150 uA | 109.3 uA | typ | CI | core extracted |
-| typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | 0.001 C | typ | CI | core extracted |
-| loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.141 mV | slow, 49 % | CI | core extracted |
+| typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | -0.003 C | typ | CI | core extracted |
+| loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.140 mV | slow, 49 % | CI | core extracted |
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
 | trim span with tap mismatch | 30 seeds | at least 24 C | 24.30 C | typ, seed 28 | CI | schematic |
 | Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.055 V | typ | CI | core extracted |
