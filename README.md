@@ -147,17 +147,18 @@ from both supplies from PD falling until READY, the cost of one reading.
 | slow | 284 us | 252 us | 105 us | 124 us | 54 nJ |
 | fast | 284 us | 164 us | 51 us | 124 us | 127 nJ |
 
-Two items are not met and stand in `signoff/pending`. After a 1 ms VDD ramp with PD low, READY rises before
-VTEMP has settled at slow and at fast, because the count starts when VDD passes the VDD detector's
-threshold, well before the loop can hold its balance (`doc/failure_slow_ramp_ready.md`). The one-point trim
-over 30 seeds at typical (`make trim_seeds`) is not met: its codes run 4 to 31 and its errors after trim
--7.65 to 2.63 C, because seed 1 draws a core Delta VBE 3.4 mV low and needs a code above 31
-(`doc/failure_trim_seeds.md`); it has two attempts, and that record predates this design. CI also takes
-longer than its 45-minute aim (`doc/run_times.md`). The wake benches run the sequencer's gate-level
-netlist in Icarus through d_cosim, because the kit cells at transistor level stop ngspice at the reset
-release (`doc/failure_ngspice_stall.md`); every analog block, level shifter and the logic switch stay at
-transistor level, and the power-down bench keeps the kit cells too. The settled benches start from the
-chopped loop's balance, the mean of the loop held in each phase (`doc/run_times.md`).
+Three items are not met and stand in `signoff/pending`. After a 1 ms VDD ramp with PD low, READY rises before
+VTEMP has settled at slow and at fast, because the count starts when VDD passes the VDD detector's threshold,
+well before the loop can hold its balance; a count of 64 periods met both cases, but only a power-up may take
+the longer count (`doc/failure_slow_ramp_ready.md`). The one-point trim over 30 seeds at typical
+(`make trim_seeds`) is not met: its codes run 4 to 31 and its errors after trim -7.65 to 2.63 C, because seed 1 draws
+a core Delta VBE 3.4 mV low and needs a code above 31 (`doc/failure_trim_seeds.md`); it has two attempts, and
+that record predates this design. CI takes 67 minutes against its 45-minute aim after three attempts
+(`doc/run_times.md`). The wake benches run the sequencer's gate-level netlist in Icarus through d_cosim,
+because the kit cells at transistor level stop ngspice at the reset release (`doc/failure_ngspice_stall.md`);
+every analog block, level shifter and the logic switch stay at transistor level, and the power-down bench
+keeps the kit cells too. The settled benches start from the chopped loop's balance, the mean of the loop held
+in each phase (`doc/run_times.md`).
 
 The real-number model and its benches are described in `doc/model.md`, its long records in
 `doc/model_records.md`, and the sequencer's trip through OpenROAD in `doc/flow.md`. Planted faults, each a

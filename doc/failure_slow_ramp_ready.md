@@ -25,3 +25,12 @@ DVDD-last cases by about 200 us each. The second needs a new detector. Neither i
 At fast the same case raised READY at 977 us, before VDD had finished its ramp to 3.6 V at 1005 us, and the
 run, which then ended at 984 us, still moved VTEMP by 1 mV in its last 32 us. The case now runs until at
 least 100 us after VDD has reached its final value.
+
+A second attempt checked the count alone: the sequencer synthesised with one count of 64 periods for every
+release (`N_READY = 64`, so READY comes 66 periods after release), and `startup_ramp` run 600 us past VDD
+passing 2.3 V, `signoff sim` at slow and at fast on the tree of commit 70376a0. Both cases were met: READY
+rose 1292 us after the ramp began at slow and 1220 us at fast, 160 us and 152 us after VTEMP had settled,
+so VTEMP settles about 1130 us and 1070 us after the ramp begins. The margins say a power-up count of about
+48 periods would hold both with 20 us to spare. It was not landed, because a single count of 64 would put
+READY about 532 us after PD falls, past the 300 us of `wake_ready_time`; the longer count has to follow a
+power-up only, which needs the flop described above. Two attempts are recorded.
