@@ -95,6 +95,11 @@ def cosim_include(folder, prefix):
     return include
 
 
+def with_cosim(lines, cosim):
+    """The deck's lines with its include of the sequencer's d_cosim model replaced by the copy cosim."""
+    return [f".include {cosim}" if line.endswith("/seq_cosim.inc") else line for line in lines]
+
+
 def report(folder, arguments):
     """Print the figures that figures.py takes from the waveforms in folder, and exit with its status."""
     result = subprocess.run([sys.executable, str(HERE / "figures.py"), *arguments], cwd=folder, text=True,
@@ -108,7 +113,10 @@ def main():
     deck, figures = Path(sys.argv[1]), sys.argv[2:]
     folder = Path(setting("DIR"))
     try:
-        attempt = run_until_complete(folder, "attempt", lambda: deck_lines(deck))
+        lines = deck_lines(deck)
+        if any(line.endswith("/seq_cosim.inc") for line in lines):
+            lines = with_cosim(lines, cosim_include(folder, ""))
+        attempt = run_until_complete(folder, "attempt", lambda: lines)
     except SimulationError as error:
         sys.exit(f"attempt: {error}")
     print(f"attempts = {attempt}")

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from attempt import SimulationError, cosim_include, deck_lines, report, run_until_complete, setting
+from attempt import SimulationError, cosim_include, deck_lines, report, run_until_complete, setting, with_cosim
 from meas import MeasureError
 
 # name, deck case, VDD ramp time, stop time
@@ -72,7 +72,7 @@ def run_case(folder, cosim, name, case, ramp, stop, extra):
 
     def deck():
         lines = deck_lines(ROOT / "benches" / "startup.sp", f"case={case} tramp={ramp:g}")
-        lines = [f".include {cosim}" if line.endswith("/seq_cosim.inc") else line for line in lines]
+        lines = with_cosim(lines, cosim)
         if sum(line.strip() == TRAN for line in lines) != 1:
             raise SimulationError(f"benches/startup.sp no longer has the line '{TRAN}'")
         lines = [f"tran 0.2u {stop:g}" if line.strip() == TRAN else line for line in lines]
