@@ -8,16 +8,18 @@ benches start only once the 120 settled runs of `ripple` and `offset` are under 
 
 ## The last CI
 
-`.ci/run` on commit c2c89c2, in a fresh clone with an empty HOME and `../shared` beside it, took 4020 s (67
-minutes), exit 0, SIGNOFF OPEN on `signoff/thermo.toml` (46 of 47 rows), SIGNOFF PASS on bgr_core and SIGNOFF
-PASS on chop_ota. The spec check of `signoff/thermo.toml` took 3518 s and its planted faults 465 s. That is
-over the 45-minute aim, and `ci_time` stands in `signoff/pending` with three attempts:
+`.ci/run` on commit c140eaa, in a fresh clone with an empty HOME and `../shared` beside it, took 3412 s (57
+minutes), exit 0, 153 tests passed, SIGNOFF OPEN on `signoff/thermo.toml` (46 of 47 rows), SIGNOFF PASS on
+bgr_core and SIGNOFF PASS on chop_ota. The spec check of `signoff/thermo.toml` took 2879 s and its planted faults 512 s. The commit
+runs the same decks as c2c89c2 and only moves the whole bench's d_cosim swap into `benches/attempt.py`. That
+is over the 45-minute aim, and `ci_time` stands in `signoff/pending` with three attempts:
 
 | attempt | commit | what changed | wall time | spec check | faults | CPU of the spec benches | Newton iterations |
 |---|---|---|---|---|---|---|---|
 | 1 | 48219b9 | ripple and offset at a reltol of 1e-3 first; each start-up case a bench of its own | 5298 s | 4380 s | 887 s | about 33900 s | not summed |
 | 2 | e483774 | settled runs from the mean of the two held phases, 138 and 154 us; every settled and wake bench at 1e-3 first | 4197 s | 3364 s | 805 s | 23230 s | 7.36 M |
 | 3 | c2c89c2 | ripple, offset and active end at 122 us | 4020 s | 3518 s | 465 s | 24199 s | 6.95 M |
+| 3, again | c140eaa | the same decks | 3412 s | 2879 s | 512 s | 19849 s | 6.95 M |
 
 The third attempt cut the Newton iterations of `ripple` by 12 % and of `offset` by 10 %, but the machine ran
 slower during its settled benches: `tempco` and `trim27`, unchanged, took the same iterations as in the
@@ -28,35 +30,35 @@ most of its time; and stalled attempts still take about a seventh of the CPU.
 
 ## One run of each bench
 
-From the `.ci/run` above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
+From the `.ci/run` of c140eaa above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
 several ngspice runs; the table gives the largest and the sum). CPU times are for eight processes sharing
 the machine; a stalled attempt counts with the CPU it took until it stalled.
 
-Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the CI's clone.
+Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of c140eaa.
 
 | bench | ngspice runs | stalled attempts | CPU in all | largest run | its CPU | accepted | rejected | iterations |
 |---|---|---|---|---|---|---|---|---|
-| active | 1 | 0 | 67 s | typ/attempt_1.log | 67 s | 3104 | 973 | 19 k |
-| clkgen | 3 | 0 | 32 s | slow/run.log | 11 s | 32829 | 417 | 69 k |
-| downshift | 3 | 0 | 9 s | slow/run.log | 4 s | 3344 | 386 | 13 k |
+| active | 1 | 0 | 63 s | typ/attempt_1.log | 63 s | 3104 | 973 | 19 k |
+| clkgen | 3 | 0 | 33 s | typ/run.log | 12 s | 32855 | 366 | 69 k |
+| downshift | 3 | 0 | 8 s | fast/run.log | 3 s | 3400 | 435 | 12 k |
 | flow | 0 | | | no ngspice run | | | | |
-| loopstep | 13 | 10 | 1798 s | slow/attempt_7.log | 273 s | 21505 | 5775 | 94 k |
-| lvlshift | 5 | 0 | 11 s | slow_dvdd_1.08_vdd_3.6/run.log | 3 s | 20328 | 143 | 42 k |
-| model | 19 | 5 | 929 s | typ/tempco_-40/tempco_4.log | 145 s | 8923 | 3022 | 42 k |
-| offset | 38 | 8 | 3042 s | slow_sample_14/attempt_1.log | 106 s | 3193 | 1034 | 22 k |
-| offset_duty | 4 | 0 | 279 s | slow_duty_0.51_sample_2/attempt_1.log | 77 s | 3261 | 1044 | 23 k |
-| pd | 3 | 0 | 66 s | typ/run.log | 23 s | 942 | 28 | 3 k |
-| ripple | 119 | 29 | 7928 s | typ_sample_26/attempt_4.log | 130 s | 6866 | 2268 | 32 k |
-| seqtb | 3 | 0 | 94 s | typ/offset/model_offset_1.log | 58 s | 3104 | 973 | 19 k |
-| startup | 10 | 4 | 1986 s | typ/vdd_fast/startup_1.log | 362 s | 19761 | 6623 | 87 k |
-| startup_dvdd_last | 9 | 6 | 1610 s | slow/dvdd_last/startup_4.log | 619 s | 39946 | 12345 | 167 k |
-| startup_low_current | 3 | 0 | 546 s | slow/low_current/startup_1.log | 194 s | 11357 | 3736 | 56 k |
-| startup_ramp | 2 | 0 | 846 s | slow/vdd_slow/startup_1.log | 453 s | 29993 | 7879 | 126 k |
-| tempco | 22 | 7 | 1867 s | typ/tempco_-40_4.log | 171 s | 8923 | 3022 | 42 k |
-| trim27 | 17 | 5 | 1418 s | typ/search_1.log | 149 s | 5172 | 1627 | 32 k |
-| trim_units | 30 | 0 | 2 s | typ_sample_5/run.log | 0 s | 0 | 0 | 0 k |
-| vtemp_ac | 3 | 0 | 10 s | slow/run.log | 4 s | 0 | 0 | 2 k |
-| whole | 9 | 6 | 1659 s | slow/whole_4.log | 639 s | 39200 | 12124 | 163 k |
+| loopstep | 13 | 10 | 1759 s | slow/attempt_7.log | 273 s | 21505 | 5775 | 94 k |
+| lvlshift | 5 | 0 | 10 s | slow/run.log | 2 s | 20302 | 149 | 42 k |
+| model | 19 | 5 | 885 s | typ/tempco_-40/tempco_4.log | 129 s | 8923 | 3022 | 42 k |
+| offset | 38 | 8 | 1894 s | slow_sample_29/attempt_2.log | 67 s | 3214 | 1013 | 23 k |
+| offset_duty | 4 | 0 | 293 s | slow_duty_0.49_sample_2/attempt_1.log | 86 s | 3252 | 1043 | 23 k |
+| pd | 3 | 0 | 66 s | fast/run.log | 23 s | 952 | 32 | 3 k |
+| ripple | 119 | 29 | 6053 s | typ_sample_26/attempt_4.log | 91 s | 6866 | 2268 | 32 k |
+| seqtb | 3 | 0 | 105 s | typ/offset/model_offset_1.log | 62 s | 3104 | 973 | 19 k |
+| startup | 10 | 4 | 1963 s | slow/vdd_fast/startup_2.log | 360 s | 19580 | 6413 | 90 k |
+| startup_dvdd_last | 9 | 6 | 1740 s | slow/dvdd_last/startup_4.log | 654 s | 39946 | 12345 | 167 k |
+| startup_low_current | 3 | 0 | 625 s | slow/low_current/startup_1.log | 240 s | 11357 | 3736 | 56 k |
+| startup_ramp | 2 | 0 | 927 s | slow/vdd_slow/startup_1.log | 498 s | 29993 | 7879 | 126 k |
+| tempco | 22 | 7 | 1071 s | typ/tempco_-40_4.log | 96 s | 8923 | 3022 | 42 k |
+| trim27 | 17 | 5 | 796 s | slow/search_1.log | 78 s | 5102 | 1453 | 33 k |
+| trim_units | 30 | 0 | 2 s | typ_sample_15/run.log | 0 s | 0 | 0 | 0 k |
+| vtemp_ac | 3 | 0 | 7 s | slow/run.log | 3 s | 0 | 0 | 2 k |
+| whole | 9 | 6 | 1549 s | slow/attempt_4.log | 600 s | 39200 | 12124 | 163 k |
 
 No stimulus runs twice but one. The start-up bench's wake from PD, the whole bench's stimulus, ends once the
 core has reached its operating point (165 us). The model bench at typ still repeats the tempco bench's five
@@ -173,3 +175,4 @@ takes under 10 s. The lag shapes only the model's wake, which `seqtb` checks aga
 | 48219b9 | 5298 s | READY after 33 periods, each start-up case a bench; settled runs of 201 us from the 25 us preset, ripple and offset at 1e-3 first (spec 4380 s, faults 887 s) |
 | e483774 | 4197 s | settled runs of 138 and 154 us from the mean of the two held phases, every settled and wake bench at 1e-3 first (spec 3364 s, faults 805 s) |
 | c2c89c2 | 4020 s | ripple, offset and active at 122 us (spec 3518 s, faults 465 s) |
+| c140eaa | 3412 s | the same decks on a faster machine: 6.95 M iterations in 19849 s of CPU (spec 2879 s, faults 512 s) |
