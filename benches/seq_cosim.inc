@@ -2,9 +2,9 @@
 * The kit cells at transistor level stop ngspice at the reset release, so the wake benches run the
 * synthesised netlist through d_cosim. The output bridges drive at the parameter dvdd whatever the supplies
 * do, so each output leaves through a kit cell on the supply pin, which thermo_top ties to the switched rail.
-.subckt seq CLK PD VDD_OK CLK_G SU_EN READY DVDD VSS
-AIN [CLK PD VDD_OK] [clock_bit power_down_bit vdd_ok_bit] threshold
-ASEQ [clock_bit power_down_bit vdd_ok_bit] [gated_clock_bit startup_bit ready_bit] sequencer
+.subckt seq CLK PD VDD_OK POWER_UP CLK_G SU_EN READY DVDD VSS
+AIN [CLK PD VDD_OK POWER_UP] [clock_bit power_down_bit vdd_ok_bit power_up_bit] threshold
+ASEQ [clock_bit power_down_bit vdd_ok_bit power_up_bit] [gated_clock_bit startup_bit ready_bit] sequencer
 AOUT [gated_clock_bit startup_bit ready_bit] [gated_clock_drive startup_drive ready_drive] driver
 .model threshold adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq_cosim.vvp"] delay=10p

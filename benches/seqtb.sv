@@ -28,6 +28,8 @@ module seqtb;
     // reference model
     int n_su;
     int n_ready;
+    int n_power_up;
+    int count_length;
     logic supply_ok;
     logic reset;
     bit reset_seen;
@@ -44,11 +46,13 @@ module seqtb;
     initial begin
         n_su = dut.sequencer.N_SU;
         n_ready = dut.sequencer.N_READY;
+        n_power_up = dut.sequencer.N_POWER_UP;
     end
 
     always @(reset)
         if (reset) begin
             edges = 0;
+            count_length = n_ready;
         end else begin
             awake_since = $realtime;
             unsettled_at = $realtime;
@@ -59,6 +63,9 @@ module seqtb;
             fail("CLK_G rose while PD is high");
         if (!reset)
             edges++;
+        // the second edge after the release reads the power-up timer for the length of the count
+        if (!reset && edges == 2)
+            count_length = dut.power_up === 1'b1 ? n_power_up : n_ready;
     end
 
     function automatic void fail(string message);
@@ -76,7 +83,7 @@ module seqtb;
         if (!reset_seen)
             return;
         expected_su = PD === 1'b0 && edges <= n_su + 2;
-        expected_ready = !reset && edges >= n_ready + 2;
+        expected_ready = !reset && edges > 2 && edges >= count_length + 2;
 
         // Icarus 13 reports known concatenations as unknown in $isunknown
         if (^{dut.clock_gated, dut.start_window, READY} === 1'bx || VTEMP != VTEMP || VBG != VBG) begin
@@ -142,7 +149,7 @@ module seqtb;
             #100 PD = 1'b0;
             periods(5);
             ramp_supply(SUPPLY);
-            periods(n_ready + 10);
+            periods(n_power_up + 10);
             if (wakes != 1)
                 fail($sformatf("%0d wakes after the VDD ramp, expected 1", wakes));
         end else begin
@@ -174,7 +181,7 @@ module seqtb;
             VDD = 0.9 * thermo_parameters::VDD_TRIP;
             periods(1);
             VDD = SUPPLY;
-            periods(n_ready + 10);
+            periods(n_power_up + 10);
             if (wakes != 3)
                 fail($sformatf("%0d wakes, expected 3", wakes));
         end

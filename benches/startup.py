@@ -13,19 +13,20 @@ from meas import MeasureError
 
 # name, deck case, VDD ramp time, stop time
 # The PD case is the whole bench's stimulus, so it ends once the core has reached its operating point; the
-# others run 340 us past the moment VDD_OK can rise, which covers READY and eight settled periods after it.
+# others run until READY and eight settled periods after it. With PD low from the start the power-up timer
+# has run out before VDD_OK rises, so the VDD cases wait for the long count and DVDD last for the short one.
 CASES = (
     ("pd", 1, 10e-6, 165e-6),
-    ("vdd_fast", 2, 10e-6, 360e-6),
+    ("vdd_fast", 2, 10e-6, 530e-6),
     ("vdd_slow", 2, 1e-3, None),
     ("dvdd_last", 3, 10e-6, 360e-6),
     ("low_current", 4, 10e-6, 205e-6),
 )
-# The 1 ms ramp stops 340 us after VDD passes 2.3 V, above the detector's 2.2 V, and at least 100 us after
-# VDD has reached its final value.
+# The 1 ms ramp stops 560 us after VDD passes 2.3 V and at least 100 us after VDD has reached its final
+# value. At fast VDD_OK rises only near 2.5 V, about 50 us after VDD passes 2.3 V.
 RAMP_START = 5e-6
 VDD_PRESENT = 2.3
-AFTER_PRESENT = 340e-6
+AFTER_PRESENT = 560e-6
 AFTER_RAMP = 100e-6
 TRAN = "tran 0.2u 900u"
 LOW_CURRENT = 0.5e-6

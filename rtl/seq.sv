@@ -1,26 +1,34 @@
 module seq #(
     parameter int N_SU = 12,
-    parameter int N_READY = 33
+    parameter int N_READY = 33,
+    parameter int N_POWER_UP = 50
 ) (
     input  logic CLK,
     input  logic PD,
     input  logic VDD_OK,
+    input  logic POWER_UP,
     output logic CLK_G,
     output logic SU_EN,
     output logic READY
 );
 
-    localparam int WIDTH = $clog2(N_READY);
+    localparam int WIDTH = $clog2(N_POWER_UP);
 
     if (N_READY <= N_SU + 1) begin : count_too_short
         $error("N_READY must exceed N_SU + 1");
+    end
+
+    if (N_POWER_UP < N_READY) begin : power_up_too_short
+        $error("N_POWER_UP must be at least N_READY");
     end
 
     logic clock_enable;
     logic reset_n;
     logic sync_first;
     logic sync_second;
+    logic long_count;
     logic [WIDTH-1:0] count;
+    logic [WIDTH-1:0] last_count;
     logic start_window;
 
     // pin clock gate
@@ -47,6 +55,17 @@ module seq #(
             sync_second <= sync_first;
         end
 
+    // length of the count
+    // POWER_UP comes from a slow timer on the logic supply, so it is read at both edges that hold the count in
+    // reset and the second reading decides.
+    always_ff @(posedge CLK_G or negedge reset_n)
+        if (!reset_n)
+            long_count <= 1'b0;
+        else if (!sync_second)
+            long_count <= POWER_UP;
+
+    assign last_count = long_count ? WIDTH'(N_POWER_UP - 1) : WIDTH'(N_READY - 1);
+
     // period count and registered outputs
     // The count stops once READY is set, so the window and READY hold until the next reset.
     always_ff @(posedge CLK_G or negedge sync_second)
@@ -57,7 +76,7 @@ module seq #(
         end else if (!READY) begin
             count <= count + 1'b1;
             start_window <= count < WIDTH'(N_SU);
-            READY <= count == WIDTH'(N_READY - 1);
+            READY <= count == last_count;
         end
 
     // start-up window

@@ -2,10 +2,12 @@
 
 module seq_harness #(
     parameter int N_SU = 12,
-    parameter int N_READY = 33
+    parameter int N_READY = 33,
+    parameter int N_POWER_UP = 50
 ) (
     input  logic PD,
     input  logic VDD_OK,
+    input  logic POWER_UP,
     output logic CLK,
     output logic CLK_G,
     output logic SU_EN,
@@ -19,7 +21,7 @@ module seq_harness #(
 `ifdef GATE_LEVEL
     seq dut (.*);
 `else
-    seq #(.N_SU(N_SU), .N_READY(N_READY)) dut (.*);
+    seq #(.N_SU(N_SU), .N_READY(N_READY), .N_POWER_UP(N_POWER_UP)) dut (.*);
 `endif
 
     // chopper clock, unknown until START
@@ -33,6 +35,7 @@ module seq_harness #(
     logic reset;
     int edges;
     int clocks;
+    int count_length;
     int failures;
     int unknown_outputs;
     int su_changes;
@@ -47,13 +50,17 @@ module seq_harness #(
         if (reset) begin
             edges = 0;
             clocks = 0;
+            count_length = N_READY;
         end
 
+    // The second edge after the release reads POWER_UP for the length of the count.
     always @(posedge CLK_G) begin
         if (PD === 1'b1)
             fail("CLK_G rose while PD is high");
         if (!reset)
             edges++;
+        if (!reset && edges == 2)
+            count_length = POWER_UP === 1'b1 ? N_POWER_UP : N_READY;
     end
 
     always @(posedge CLK)
@@ -81,7 +88,7 @@ module seq_harness #(
         logic expected_ready;
 
         expected_su = PD === 1'b0 && edges <= N_SU + 2;
-        expected_ready = !reset && edges >= N_READY + 2;
+        expected_ready = !reset && edges > 2 && edges >= count_length + 2;
 
         // Icarus 13 reports known concatenations as unknown in $isunknown
         if (^{CLK_G, SU_EN, READY} === 1'bx) begin

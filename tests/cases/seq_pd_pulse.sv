@@ -2,17 +2,20 @@
 
 module seq_pd_pulse;
     parameter int N_READY = 33;
+    parameter int N_POWER_UP = 50;
 
     logic PD = 1'bx;
     logic VDD_OK = 1'bx;
+    logic POWER_UP = 1'bx;
     logic CLK, CLK_G, SU_EN, READY;
 
-    seq_harness #(.N_READY(N_READY)) bench (.*);
+    seq_harness #(.N_READY(N_READY), .N_POWER_UP(N_POWER_UP)) bench (.*);
 
     initial begin
         #100;
         PD = 1'b1;
         VDD_OK = 1'b1;
+        POWER_UP = 1'b0;
         bench.periods(3);
         PD = 1'b0;
 

@@ -29,6 +29,7 @@ fraction of VBG.
  CLK -> [clock gate] -> seq --CLK_G--> lvlshift -> clkgen -> PH1 PH1B PH2 PH2B
  PD  ------------------>  |  --SU_EN--> lvlshift -> SU_H, SUB_H (start-up bypass of the filter)
                           |  <-VDD_OK-- downshift (VDD present, DVDD power-on delay)
+                          |  <-POWER_UP-- logic_switch's timer (its supply up long before VDD_OK)
         logic_switch -----+-- READY         (switched logic supply and output clamps under PD)
  PD  ---------------------------------> lvlshift -> PD_H, PDB_H to every block
  T[4:0] ------------------------------> lvlshift x5 -> TH, TBH
@@ -127,7 +128,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
 | trim span with tap mismatch | 30 seeds | at least 24 C | 24.30 C | typ, seed 28 | CI | schematic |
 | Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.055 V | typ | CI | core extracted |
-| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 0, missed | slow, fast | CI | core extracted |
+| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 1 | slow, fast | `signoff sim`, this tree | core extracted |
 | start-up with DVDD last | VDD up, PD low, DVDD ramping | 1 case | 1 | every corner | CI | core extracted |
 | start-up from the low-current point | GATE held 40 us, then let go | 1 case | 1 | every corner | CI | core extracted |
 | level shifter | follows 125 kHz both ways; duty error | flips; 50 ns | flips; 6.8 ns | slow | CI | schematic |
@@ -146,7 +147,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | VTEMP settled after wake, code 16 | typ, slow, fast | 1.1796, 0.2336, 2.0227 V | CI, `whole` | core extracted |
 | VTEMP settled within 1.4 mV after PD falls | typ, slow, fast | 196, 252, 164 us | CI, `whole` | core extracted |
 | energy per reading, PD falling to READY, both supplies | typ, slow, fast | 90, 54, 127 nJ | CI, `whole` | core extracted |
-| READY after a 1 ms VDD ramp starts | slow, fast | 1044, 972 us, before VTEMP has settled (missed) | CI, `startup_ramp` | core extracted |
+| READY after a 1 ms VDD ramp starts | slow, fast | 1180, 1108 us, 48 and 40 us after VTEMP has settled | `signoff sim`, `startup_ramp`, this tree | core extracted |
 | VTEMP output noise, 10 Hz to 100 kHz | typ, code 16 | 1.9 mV rms, estimate | by hand, `noise` | schematic, loop unchopped |
 | VTEMP noise density at 1 kHz and 100 kHz | typ, code 16 | 20.6 and 1.2 uV/rtHz, estimate | by hand, `noise` | schematic, loop unchopped |
 | one-point trim over 30 seeds | typ | codes 4 to 31; -7.65 to 2.63 C, seed 1 out of reach | `make trim_seeds`, earlier design | core extracted |
@@ -158,8 +159,7 @@ which the running macro moves up to 125 kHz, so the low band is overstated.
 
 The one-point trim over 30 seeds is not met: one seed of 30 draws a core Delta VBE 3.4 mV low and needs a
 code above 31 (`doc/failure_trim_seeds.md`). That record was made with READY after 100 periods and the
-earlier filter and bias; the core and the trim are the same. It stands in `signoff/pending`, as does the
-early READY after a slow VDD ramp (`doc/failure_slow_ramp_ready.md`).
+earlier filter and bias; the core and the trim are the same. It stands in `signoff/pending`.
 
 ## Typical curves
 
@@ -208,10 +208,11 @@ While PD is high every branch is off, the outputs sit at ground, and the macro d
 CLK may keep running: a clock gate at the pin stops it inside the macro. When PD falls, READY rises after
 the sequencer's count, 284 us at 125 kHz, and VTEMP has settled at least 32 us before that (slow). A PD
 pulse restarts the count; the sequencer bench checks pulses of two and three periods. With PD held low
-the macro also wakes by itself when VDD comes up, and DVDD may come up last. After a VDD ramp of 10 us
-READY follows VTEMP's settling, but after a ramp of 1 ms it rose before VTEMP had settled at slow and at
-fast, so a chip whose VDD rises slowly should hold PD high until VDD is up and then wake the macro from
-PD.
+the macro also wakes by itself when VDD comes up, and DVDD may come up last. When VDD_OK rises long after
+the sequencer's supply, as after a VDD ramp with PD low, the count is 50 periods instead of 33, because the
+loop holds its balance only once VDD is near 2.7 V: after a 1 ms ramp READY rises 1180 us (slow) and 1108 us
+(fast) after the ramp begins, 48 and 40 us after VTEMP has settled. A chip that wants the short count wakes
+the macro from PD once VDD is up.
 
 A reading costs 54 to 127 nJ from both supplies, 90 nJ at typical, from PD falling to READY; one reading a
 second averages about 27 nA from 3.3 V at typical, against 12 nA under PD.
@@ -239,8 +240,9 @@ largest unchopped offset gave -0.200 mV against the 0.3 mV limit. At 48 % that s
 
 ## Sign-off status
 
-On this tree CI's `signoff run signoff/thermo.toml` ends SIGNOFF OPEN: every row is met except
-`startup_slow_ramp`, which stands in `signoff/pending` with the one-point trim over 30 seeds. The stretch
+The last CI, on commit c140eaa, ended SIGNOFF OPEN with every row met except `startup_slow_ramp`, since
+repaired by the power-up count (`signoff sim` at slow and fast on this tree). `signoff/pending` lists the
+one-point trim over 30 seeds and CI's time. The stretch
 loop offset row (0.1 mV) is missed at -0.138 mV and gates nothing. The drawn blocks' configurations pass.
 The last `--release` run, on commit 5243408 with READY after 100 periods, ended SIGNOFF PASS with 40 of 40
 rows and three planted faults caught.

@@ -11,26 +11,33 @@ low, VBG rises to about 1.15 V and VTEMP to about 0.9 V; the start-up window clo
 the sample-and-hold brings VTEMP down only after VDD has arrived at 1005 us. The old count of 100 periods hid
 this behind 820 us.
 
-What a repair needs: a count after a power-up that is longer than after a wake from PD, about 47 periods at
-slow, or a VDD-present threshold that tracks the loop's own headroom. The first needs no state that survives
-PD: in the ramp case PD is low and the sequencer is powered while VDD_OK is still low, so a flop on CLK_G that
-holds its value, set asynchronously by VDD_OK low and reset by PD, can pick the longer count, and a wake from
-PD, with VDD_OK already high, keeps the short one. The kit's flop with both an asynchronous set and reset is
-the scan flop, and the flop's state as the switched logic supply returns needs its own case in the reset test.
-At fast the count from the detector's trip at about 2.2 V must also outlast the rest of the ramp, about 390
-us, so the power-up count would be about 64 periods. The longer count also lengthens the VDD-ramp and
-DVDD-last cases by about 200 us each. The second needs a new detector. Neither is built yet, and
-`startup_slow_ramp` stands in `signoff/pending` with one attempt.
-
 At fast the same case raised READY at 977 us, before VDD had finished its ramp to 3.6 V at 1005 us, and the
-run, which then ended at 984 us, still moved VTEMP by 1 mV in its last 32 us. The case now runs until at
-least 100 us after VDD has reached its final value.
+run, which then ended at 984 us, still moved VTEMP by 1 mV in its last 32 us.
 
 A second attempt checked the count alone: the sequencer synthesised with one count of 64 periods for every
-release (`N_READY = 64`, so READY comes 66 periods after release), and `startup_ramp` run 600 us past VDD
-passing 2.3 V, `signoff sim` at slow and at fast on the tree of commit 70376a0. Both cases were met: READY
-rose 1292 us after the ramp began at slow and 1220 us at fast, 160 us and 152 us after VTEMP had settled,
-so VTEMP settles about 1130 us and 1070 us after the ramp begins. The margins say a power-up count of about
-48 periods would hold both with 20 us to spare. It was not landed, because a single count of 64 would put
-READY about 532 us after PD falls, past the 300 us of `wake_ready_time`; the longer count has to follow a
-power-up only, which needs the flop described above. Two attempts are recorded.
+release, and `startup_ramp` run 600 us past VDD passing 2.3 V (`signoff sim` at slow and fast, commit
+70376a0). READY rose 1292 us after the ramp began at slow and 1220 us at fast, 160 and 152 us after VTEMP
+had settled. It was not landed, because one count of 64 would put READY about 532 us after PD falls, past
+the 300 us of `wake_ready_time`.
+
+The plan after it, a flop set by VDD_OK low and cleared by PD, would not have told the cases apart: the
+sequencer's supply is switched off under PD, and after a wake `downshift` holds VDD_OK low for its 5 us
+DVDD delay while the sequencer is already powered, so every wake would have looked like a power-up. What
+does differ is how long the sequencer's supply has been up when VDD_OK rises.
+
+The repair, the third attempt: a timer in `logic_switch` (sixteen 0.3/10 um PMOS in series charging 1.35
+pF from the switched supply, emptied by PD) raises POWER_UP 41 to 195 us after that supply comes up, and
+the sequencer reads it at the two edges that hold its count in reset and counts 50 periods instead of 33
+when it is high (`doc/sequencer.md`). With `signoff sim signoff/thermo.toml startup_ramp` at slow and fast,
+and the other start-up benches and `whole` at typ, on the tree of this change (bgr_core and chop_ota
+extracted, the other blocks as schematics):
+
+| case | corner | READY | margin to VTEMP settled |
+|---|---|---|---|
+| 1 ms VDD ramp, PD low | slow | 1180 us after the ramp begins | 48 us |
+| 1 ms VDD ramp, PD low | fast | 1108 us | 40 us |
+| 10 us VDD ramp, PD low (long count) | typ | 420 us | 240 us |
+| DVDD last (short count) | typ | 292 us | 88 us |
+| wake from PD, `whole` (short count) | typ | 284.02 us after PD falls | 88.02 us |
+
+The wake is unchanged. The VDD cases now run 560 us past VDD passing 2.3 V, and the 10 us ramp 530 us.

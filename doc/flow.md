@@ -26,8 +26,8 @@ by hand; in CI it is the command bench `flow` of `signoff/thermo.toml`, with no 
   output pin.
 - Power grid: the kit's TopMetal straps, 75.6 um apart, do not fit a core of about 36 um, so the Metal1
   rails reach the ring directly.
-- PD and VDD_OK are asynchronous to CLK. They get a 10 ns maximum delay and no hold check, since the clock
-  gate and the reset synchroniser take them in.
+- PD, VDD_OK and POWER_UP are asynchronous to CLK. They get a 10 ns maximum delay and no hold check, since
+  the clock gate, the reset synchroniser and the register of the count's length take them in.
 
 ## Results
 
@@ -35,11 +35,11 @@ From `signoff sim signoff/thermo.toml flow --corner typ` on this tree, the flow 
 
 | figure | result |
 |---|---|
-| cells | 40, with 10 flops, 1 clock gate, 3 clock buffers and 3 timing repair buffers, and 108 fill cells |
-| core area, utilisation | 1192 um2, 69 % |
+| cells | 47, with 11 flops, 1 clock gate, 3 clock buffers and 5 timing repair buffers, and 99 fill cells |
+| core area, utilisation | 1257 um2, 73 % |
 | violations after detailed routing | 0 |
-| worst setup slack, slow and fast | 7.71 ns (slow; the PD and VDD_OK paths against their 10 ns bound) |
-| worst hold slack, slow and fast | 0.134 ns (fast) |
+| worst setup slack, slow and fast | 7.69 ns (slow; the path from PD against its 10 ns bound) |
+| worst hold slack, slow and fast | 0.138 ns (fast) |
 
 ## Limits of this run
 

@@ -3,8 +3,8 @@
 `model/thermo_model.sv` is a real-number SystemVerilog model of the macro. Its core gives VBE(T) and VBG(T)
 as quadratics about 27 C, the trim string multiplies VBG by one ratio a tap, and the VTEMP stage gives
 VTEMP = (1 + G) (VREF + Vos) - G VBE, clipped to 0 V and VDD less the stage's headroom. READY comes from an
-instance of the sequencer's RTL (`rtl/seq.sv`), and VTEMP and VBG settle after each wake as a first-order
-lag updated at every edge of CLK. While PD is high or VDD is below the detector's trip, VBG and VTEMP are at
+instance of the sequencer's RTL (`rtl/seq.sv`), fed by a delayed copy of PD low as the power-up timer of
+`logic_switch`, and VTEMP and VBG settle after each wake as a first-order lag updated at every edge of CLK. While PD is high or VDD is below the detector's trip, VBG and VTEMP are at
 ground and the sequencer is held in reset.
 
 | port | direction | description |
@@ -30,6 +30,7 @@ writes into its run folder from block simulations at the run's corner.
 | HEADROOM | VDD less the highest VTEMP with the stage's VREF input driven 0.5 V high |
 | SETTLING_TIME_NS | the loop held unchopped, woken from power-down (below) |
 | VDD_TRIP | the VDD detector's output against a DC sweep of VDD |
+| POWER_UP_DELAY_NS | POWER_UP of `logic_switch` rising after PD falls, a transient of the switch alone (`benches/model_timer.sp`) |
 
 The DC sweeps (`benches/model_blocks.sp`) run the bandgap loop with the loop amplifier unchopped, its
 chopper held in PH1 and the start-up bypass closed, with the trim string and the VTEMP stage in place

@@ -2,7 +2,8 @@
 
 The sequencer `seq` is synthesisable SystemVerilog (`rtl/seq.sv`) on DVDD in sg13g2_stdcell. It gates
 the chopper clock at the pin, holds itself in reset while the macro is powered down or VDD is absent,
-enables the start-up branch for a fixed window and raises READY after a fixed count. The kit-cell
+enables the start-up branch for a fixed window and raises READY after a fixed count, a longer one when
+its supply was up long before VDD arrived. The kit-cell
 netlist `analog/seq.spice` is generated from the RTL by `make seq` and is included by the power-down
 bench, while the wake benches run the same netlist in Icarus (see Co-simulation view). It is never
 edited by hand.
@@ -14,20 +15,22 @@ edited by hand.
 | CLK | input | 125 kHz chopper clock from the chip |
 | PD | input | power-down, active high |
 | VDD_OK | input | VDD present, read on DVDD; low while VDD is absent or DVDD has just come up |
+| POWER_UP | input | from the timer in `logic_switch`; rises 41 to 195 us after the switched supply comes up, low in power-down |
 | CLK_G | output | gated clock; clocks every flop and leaves the block as the chopper clock |
 | SU_EN | output | start-up window: a register gated by PD, high from PD falling until N_SU periods after the reset release |
 | READY | output | sequence complete, registered |
 
-The SPICE subcircuit is `.subckt seq CLK PD VDD_OK CLK_G SU_EN READY DVDD VSS`.
+The SPICE subcircuit is `.subckt seq CLK PD VDD_OK POWER_UP CLK_G SU_EN READY DVDD VSS`.
 
 ## Parameters
 
 | parameter | default | description |
 |---|---|---|
 | N_SU | 12 | periods of CLK_G for which SU_EN is high |
-| N_READY | 33 | periods of CLK_G from reset release until READY rises; must exceed N_SU + 1 |
+| N_READY | 33 | periods of CLK_G from reset release until READY rises after a wake; must exceed N_SU + 1 |
+| N_POWER_UP | 50 | the same after a power-up of VDD; at least N_READY |
 
-The count register is `$clog2(N_READY)` bits wide (6 bits at the default).
+The count register is `$clog2(N_POWER_UP)` bits wide (6 bits at the default).
 
 ## Operation
 
@@ -49,13 +52,30 @@ sequence:
 |---|---|
 | before the first | SU_EN is high, from PD falling |
 | N_SU + 3 | SU_EN falls, after exactly N_SU periods |
-| N_READY + 2 | READY rises and holds until the next reset |
+| N_READY + 2, or N_POWER_UP + 2 | READY rises and holds until the next reset |
 
 With the defaults, READY rises 35 to 36 periods of CLK after PD falls (284 us at 125 kHz in CI's
 `whole` runs, transistor level with the extracted core), depending on where in the period PD falls. The count is set by the slowest corner's settling
 with at least 20 us of margin (`whole` at slow). The count stops once READY is set, so the flops are idle
 while the macro is awake and settled. A PD pulse or a drop of VDD_OK at any time restarts the
 sequence from the first edge.
+
+## Length of the count
+
+After a wake from PD, VDD is at its final value and the loop settles within the short count. After VDD
+ramps with PD low, VDD_OK rises as VDD passes the detector's 2.1 to 2.5 V, while the loop holds its balance
+only near 2.7 V and, at fast, VTEMP follows VDD until the ramp ends; a 1 ms ramp needs about 15 more periods
+(`failure_slow_ramp_ready.md`). The two cases differ in how long the sequencer's own supply has been up when
+VDD_OK rises: about 5 us after a wake, since the switched supply comes up as PD falls and `downshift` holds
+VDD_OK for its DVDD delay, and hundreds of microseconds after a ramp.
+
+A timer in `logic_switch`, sixteen 0.3/10 um PMOS units in series charging 1.35 pF from the switched supply
+and emptied by PD, raises POWER_UP 41 to 195 us after that supply comes up (by-hand transients of the timer
+alone at tt 27 C 1.2 V and at ss and ff, each at -40 and 85 C). The sequencer reads POWER_UP at the two
+edges that hold the count in reset, and counts N_POWER_UP periods if the second reading is high. A drop of
+VDD while awake therefore restarts with the long count, and so does a 10 us VDD ramp after DVDD and PD low
+have been up for longer than the timer. With DVDD last the release comes about 10 us after the supply, so the
+count stays short.
 
 ## Synthesis
 
@@ -67,11 +87,11 @@ on a pin, any unconnected or undriven input and any cell missing from the kit.
 
 | figure | value |
 |---|---|
-| cells | 35 |
-| flops (sg13g2_dfrbpq_1) | 10 |
+| cells | 40 |
+| flops (sg13g2_dfrbpq_1) | 11 |
 | clock gates (sg13g2_lgcp_1) | 1 |
 | tie cells (sg13g2_tiehi) | 1 |
-| area | 760.2 um2 |
+| area | 825.5 um2 |
 
 ## Co-simulation view
 
@@ -103,12 +123,13 @@ PD is high, and prints `failures` and `unknown_outputs`.
 | testbench | sequence |
 |---|---|
 | seq_reset | all registers and the gate latch unknown, then PD, then VDD_OK alone as reset |
-| seq_wake | PD falls, full sequence, power-down and a second wake |
+| seq_wake | PD falls, full sequence with POWER_UP rising during the count, power-down and a second wake |
 | seq_pd_pulse | PD pulses inside the SU_EN window, before READY, and a short pulse after READY |
-| seq_vdd_ramp | PD never asserted, VDD_OK low at the start and rising after 40 periods |
-| seq_vdd_drop | VDD_OK drops after READY and inside the SU_EN window |
+| seq_vdd_ramp | PD never asserted, POWER_UP rising after 10 periods and VDD_OK after 40, so the count is long |
+| seq_vdd_drop | VDD_OK drops after READY and inside the SU_EN window, with POWER_UP high |
+| seq_power_up | POWER_UP rises between the two edges that read it, then is unknown at the first and low at the second |
 
-The RTL is also run at N_READY = 20 and 64. Further tests check that CLK reaches only the clock gate,
+The RTL is also run with N_READY and N_POWER_UP at 20 and 20, 20 and 40, and 40 and 64. Further tests check that CLK reaches only the clock gate,
 that every flop is clocked by CLK_G, that the committed `analog/seq.spice` matches a fresh synthesis,
 and that every instance has the pin count of its kit cell.
 
