@@ -58,9 +58,15 @@ test: deps seq cosim layout
 crossings: deps seq layout
 	./crossings/run.sh
 
-# the one-point trim over 30 seeds at typical, outside CI for its length (doc/failure_trim_seeds.md)
+# the one-point trim over 30 seeds at typical and 10 at slow and fast, outside CI for its length, into
+# doc/trim_seeds.md; signoff sim exits 1 when a seed misses a row, so its status is not used
 trim_seeds: deps seq cosim layout
-	signoff sim $(CONFIG) trim27 --corner typ --samples 30 --out build/signoff/trim_seeds
+	signoff sim $(CONFIG) trim27 --corner typ --samples 30 --out build/signoff/trim_seeds/typ; true
+	signoff sim $(CONFIG) trim27 --corner slow --samples 10 --out build/signoff/trim_seeds/slow; true
+	signoff sim $(CONFIG) trim27 --corner fast --samples 10 --out build/signoff/trim_seeds/fast; true
+	python3 doc/trim_record.py doc/trim_seeds.md \
+	  typ build/signoff/trim_seeds/typ/spec/trim27 slow build/signoff/trim_seeds/slow/spec/trim27 \
+	  fast build/signoff/trim_seeds/fast/spec/trim27
 
 # the model over temperature and every code at each corner, into doc/model_records.md
 # signoff sim exits 1 at slow and fast because model_agreement, a typical row, has no figure there, so its

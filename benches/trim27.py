@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -16,6 +18,7 @@ SETTLE = 138e-6
 HOLD = 32e-6
 DRIFT = 0.7e-3
 TEMPERATURES = (-40.0, 27.0, 85.0)
+TAPS = [f"tap{index}" for index in range(32)]
 
 
 def environment(name):
@@ -46,7 +49,7 @@ def trim_sources(schedule, dvdd):
     return lines
 
 
-def simulate(name, temperature, schedule, stop):
+def simulate(name, temperature, schedule, stop, taps=False):
     folder = Path(environment("DIR"))
     dvdd = float(environment("DVDD"))
     deck = [f"trim search {name}",
@@ -61,14 +64,14 @@ def simulate(name, temperature, schedule, stop):
             "optran 1 1 1 100n 300u 0",
             f"set temp = {temperature:g}",
             f".include {ROOT}/benches/awake_start.inc",
-            "save v(vtemp)",
+            "save v(vtemp)" + "".join(f" v(xdut.xtrim.{tap})" for tap in TAPS if taps),
             f"tran 0.2u {stop:.9g}",
             "rusage all",
-            f"wrdata {name}.txt v(vtemp)",
+            f"wrdata {name}.txt v(vtemp)" + "".join(f" v(xdut.xtrim.{tap})" for tap in TAPS if taps),
             ".endc",
             ".end"]
     run_until_complete(folder, name, lambda: deck)
-    return read_waves(folder / f"{name}.txt", ["vtemp"])
+    return read_waves(folder / f"{name}.txt", ["vtemp", *(TAPS if taps else [])])
 
 
 def window(data, stop, label, drifts, periods=3, compared=3):
@@ -79,7 +82,7 @@ def window(data, stop, label, drifts, periods=3, compared=3):
 def main():
     slope, vtemp27 = transfer()
     schedule = [(0.0, 16), (SETTLE, 0), (SETTLE + HOLD, 31)]
-    search = simulate("search", 27.0, schedule, SETTLE + 2 * HOLD)
+    search = simulate("search", 27.0, schedule, SETTLE + 2 * HOLD, taps=True)
     drifts = []
     middle = window(search, SETTLE, "code 16", drifts)
     # Each code is held four periods and its first two still carry the change, so the window is the last two
@@ -91,16 +94,32 @@ def main():
         raise MeasureError(f"the trim does not raise VTEMP: code 0 gives {bottom:.6g} V and code 31 {top:.6g} V")
     code = min(31, max(0, round(16 + (vtemp27 - middle) / step)))
 
+    # The string's taps are read while code 16 is held; the code moves only the switch tree, not the string.
+    taps = np.array([settled_value(search["time"], search[tap], PERIOD, periods=3, stop=SETTLE) for tap in TAPS])
+    if np.any(np.diff(taps) <= 0):
+        raise MeasureError("the string's taps do not rise from code 0 to code 31")
+
     errors = {}
+    trimmed = {}
     for temperature in TEMPERATURES:
         data = simulate(f"trimmed_{temperature:g}", temperature, [(0.0, code)], SETTLE)
         expected = vtemp27 + slope * (temperature - 27.0)
-        errors[temperature] = (window(data, SETTLE, f"code {code} at {temperature:g} C", drifts) - expected) / slope
+        trimmed[temperature] = window(data, SETTLE, f"code {code} at {temperature:g} C", drifts)
+        errors[temperature] = (trimmed[temperature] - expected) / slope
+
+    # steps at 27 C in C by this part's own sensitivity, each tap step scaled by the stage's gain from the search
+    sensitivity = (trimmed[85.0] - trimmed[-40.0]) / 125.0
+    if sensitivity <= 0:
+        raise MeasureError(f"VTEMP does not rise with temperature at code {code}")
+    steps = (top - bottom) * np.diff(taps) / (taps[-1] - taps[0]) / sensitivity
 
     print(f"trim_code = {code}")
     print(f"step_mV = {step * 1e3:.6g}")
     print(f"vtemp16_mV = {middle * 1e3:.6g}")
     print(f"untrimmed_error_C = {(middle - vtemp27) / slope:.6g}")
+    print(f"sensitivity_mV_per_C = {sensitivity * 1e3:.6g}")
+    print(f"step_max_C = {steps.max():.6g}")
+    print(f"span_C = {(top - bottom) / sensitivity:.6g}")
     for temperature, error in errors.items():
         print(f"error_at_{int(temperature) + 40} = {error:.6g}")
     print(f"temp_error_C = {worst(list(errors.values())):.6g}")
