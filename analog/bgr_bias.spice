@@ -1,7 +1,10 @@
 .subckt bgr_bias VDD VSS GATE VA VB VBG VBE IB_OTA IB_VT LOOP SUB_H PD_H PDB_H
 
 * core mirror
-XMA VA GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ W/L of 1 at 5 uA gives a VSG of about 1.28 V and 64 um2 for matching
+XMA1 VA GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ four units give Q1 20 uA, four times Q2's; W/L of 1 at 5 uA gives a VSG of about 1.28 V and 64 um2 for matching
+XMA2 VA GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMA3 VA GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMA4 VA GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMB VB GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u
 XMC1 VBG GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ four units give 20 uA into R2, Q3 and the trim string
 XMC2 VBG GATE VDD VDD sg13_hv_pmos w=8u l=8u as=2.32p ad=2.32p ps=16.58u pd=16.58u

@@ -3,7 +3,7 @@
 * at -40 C. Each device dissipates under 25 uW, so its rise is below 0.1 K.
 
 * reference diode
-XQ1_1 VA VA VSS VSS npn13G2 selft=0 $ eight units, because the kit draws each device's area with 10 % sigma and VBG carries Q1's error about eight times
+XQ1_1 VA VA VSS VSS npn13G2 selft=0 $ thirty-two units at four times Q2's current: the kit draws each device's area with 10 % sigma, and Delta VBE's error falls with Q1's count
 XQ1_2 VA VA VSS VSS npn13G2 selft=0
 XQ1_3 VA VA VSS VSS npn13G2 selft=0
 XQ1_4 VA VA VSS VSS npn13G2 selft=0
@@ -11,6 +11,30 @@ XQ1_5 VA VA VSS VSS npn13G2 selft=0
 XQ1_6 VA VA VSS VSS npn13G2 selft=0
 XQ1_7 VA VA VSS VSS npn13G2 selft=0
 XQ1_8 VA VA VSS VSS npn13G2 selft=0
+XQ1_9 VA VA VSS VSS npn13G2 selft=0
+XQ1_10 VA VA VSS VSS npn13G2 selft=0
+XQ1_11 VA VA VSS VSS npn13G2 selft=0
+XQ1_12 VA VA VSS VSS npn13G2 selft=0
+XQ1_13 VA VA VSS VSS npn13G2 selft=0
+XQ1_14 VA VA VSS VSS npn13G2 selft=0
+XQ1_15 VA VA VSS VSS npn13G2 selft=0
+XQ1_16 VA VA VSS VSS npn13G2 selft=0
+XQ1_17 VA VA VSS VSS npn13G2 selft=0
+XQ1_18 VA VA VSS VSS npn13G2 selft=0
+XQ1_19 VA VA VSS VSS npn13G2 selft=0
+XQ1_20 VA VA VSS VSS npn13G2 selft=0
+XQ1_21 VA VA VSS VSS npn13G2 selft=0
+XQ1_22 VA VA VSS VSS npn13G2 selft=0
+XQ1_23 VA VA VSS VSS npn13G2 selft=0
+XQ1_24 VA VA VSS VSS npn13G2 selft=0
+XQ1_25 VA VA VSS VSS npn13G2 selft=0
+XQ1_26 VA VA VSS VSS npn13G2 selft=0
+XQ1_27 VA VA VSS VSS npn13G2 selft=0
+XQ1_28 VA VA VSS VSS npn13G2 selft=0
+XQ1_29 VA VA VSS VSS npn13G2 selft=0
+XQ1_30 VA VA VSS VSS npn13G2 selft=0
+XQ1_31 VA VA VSS VSS npn13G2 selft=0
+XQ1_32 VA VA VSS VSS npn13G2 selft=0
 
 * eight-to-one branch
 XR1_1 VB R1N1 VSS rsil w=0.5u l=110u $ seven equal rsil units of about 1.53 kohm set R1 to VT ln8 over 5 uA
@@ -20,7 +44,7 @@ XR1_4 R1N3 R1N4 VSS rsil w=0.5u l=110u
 XR1_5 R1N4 R1N5 VSS rsil w=0.5u l=110u
 XR1_6 R1N5 R1N6 VSS rsil w=0.5u l=110u
 XR1_7 R1N6 Q2C VSS rsil w=0.5u l=110u
-XQ2_1 Q2C Q2C VSS VSS npn13G2 selft=0 $ sixty-four units, eight times Q1, for the 1:8 density ratio
+XQ2_1 Q2C Q2C VSS VSS npn13G2 selft=0 $ sixty-four units, twice Q1's at a quarter of its current, for the 1:8 density ratio
 XQ2_2 Q2C Q2C VSS VSS npn13G2 selft=0
 XQ2_3 Q2C Q2C VSS VSS npn13G2 selft=0
 XQ2_4 Q2C Q2C VSS VSS npn13G2 selft=0
@@ -100,7 +124,7 @@ XR2_11 R2N10 R2N11 VSS rsil w=0.5u l=109u
 XR2_12 R2N11 R2N12 VSS rsil w=0.5u l=109u
 XR2_13 R2N12 R2N13 VSS rsil w=0.5u l=109u
 XR2_14 R2N13 Q3C VSS rsil w=0.5u l=109u
-XQ3_1 Q3C Q3C VSS VSS npn13G2 selft=0 $ thirty-two units keep Q3 at the density of Q1 with four times the current
+XQ3_1 Q3C Q3C VSS VSS npn13G2 selft=0 $ thirty-two units at 20 uA keep Q3 at the density of Q1
 XQ3_2 Q3C Q3C VSS VSS npn13G2 selft=0
 XQ3_3 Q3C Q3C VSS VSS npn13G2 selft=0
 XQ3_4 Q3C Q3C VSS VSS npn13G2 selft=0

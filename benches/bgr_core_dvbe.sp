@@ -1,8 +1,8 @@
-bgr_core: delta-VBE between Q1 and Q4, both of eight devices, at 5 uA and 0.625 uA
+bgr_core: delta-VBE between Q1 of 32 devices at 20 uA and Q4 of eight at 0.625 uA
 .include ../analog/bgr_core.spice
 
-* 5 uA into Q1 and 0.625 uA into Q4, both of eight devices: eight times the density ratio
-IVA 0 VA 5u
+* 20 uA into Q1's 32 devices and 0.625 uA into Q4's eight: eight times the density ratio
+IVA 0 VA 20u
 IVBE 0 VBE 0.625u
 XDUT VA VB VBG VBE 0 bgr_core
 

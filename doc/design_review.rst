@@ -152,9 +152,11 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
        Delta VBE; a VBG-scale trim takes out its offset at 27 C but not its tilt, and about one part in five
        would miss the 24 C span at fast.
      - trim rows, temp_error over parts
-     - Not repaired yet; it is the next piece of work on the core, with a sigma budget before the design.
-     - ``make trim_seeds`` (attempt 2 in ``failure_trim_seeds.md``); listed as ``trim_seeds`` in
-       ``signoff/pending``.
+     - Partly: Q1 of 32 units at four times Q2's current cuts Delta VBE's error to 1.04 % sigma
+       (``sigma_budget.md``); the 0.8 % aim and the span at every seed are not reached, and the budget says
+       what a further change needs.
+     - ``make trim_seeds`` at typ (30 seeds), slow and fast (10 each), recorded in ``trim_seeds.md``;
+       listed as ``trim_seeds`` in ``signoff/pending``.
    * - R21
      - The sequencer's d_cosim outputs drove the level shifters at the parameter dvdd whatever DVDD was, and
        the DVDD-domain sources swung while DVDD was 0 V, so ``startup_dvdd_last`` judged an unreachable

@@ -111,15 +111,17 @@ def bgr_core():
     drawing = Drawing("bgr_core")
 
     # npn13G2 array, common centroid: every group is symmetric about the centre under mirror in both
-    # axes, Q1 in the middle, dummies at the corners and at both ends of the two middle rows
+    # axes, Q1 in the middle, dummies at the corners and at both ends of the fourth row from each edge
     grid = ["D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D",
             "Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2",
-            "Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3",
-            "Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2",
-            "D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D",
-            "D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D",
-            "Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2",
-            "Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3",
+            "Q3 Q2 Q2 Q4 Q3 Q2 Q2 Q3 Q4 Q2 Q2 Q3",
+            "D  Q2 Q3 Q1 Q1 Q1 Q1 Q1 Q1 Q3 Q2 D",
+            "Q2 Q3 Q1 Q2 Q1 Q1 Q1 Q1 Q2 Q1 Q3 Q2",
+            "Q2 Q3 Q2 Q1 Q2 Q1 Q1 Q2 Q1 Q2 Q3 Q2",
+            "Q2 Q3 Q2 Q1 Q2 Q1 Q1 Q2 Q1 Q2 Q3 Q2",
+            "Q2 Q3 Q1 Q2 Q1 Q1 Q1 Q1 Q2 Q1 Q3 Q2",
+            "D  Q2 Q3 Q1 Q1 Q1 Q1 Q1 Q1 Q3 Q2 D",
+            "Q3 Q2 Q2 Q4 Q3 Q2 Q2 Q3 Q4 Q2 Q2 Q3",
             "Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2",
             "D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D"]
     nets = {"Q1": "VA", "Q2": "Q2C", "Q3": "Q3C", "Q4": "VBE", "D": "VSS"}

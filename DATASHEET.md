@@ -34,7 +34,7 @@ fraction of VBG.
  PD  ---------------------------------> lvlshift -> PD_H, PDB_H to every block
  T[4:0] ------------------------------> lvlshift x5 -> TH, TBH
       +---- chop_ota <--- VA, VB ---- bgr_core <---- bgr_bias: mirror, start-up detector, PD clamps
-      |                          Q1 x8 | R1 + Q2 x64 | R2 + Q3 x32 -> VBG | Q4 x8 -> VBE
+      |                         Q1 x32 | R1 + Q2 x64 | R2 + Q3 x32 -> VBG | Q4 x8 -> VBE
       +--> sc_lpf (sample and hold) --> GATE             |                     |
                                                    trim_dac -> VREF -> vtemp_amp -> VTEMP
 ```
@@ -93,7 +93,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.315 mV pp | fast, seed 26 | CI | core extracted |
 | wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI | core extracted |
 | READY after settling | READY less the time VTEMP settles | at least 0 | 32 us | slow | CI | core extracted |
-| active current | from VDD, running | 300 uA | 109.3 uA | typ | CI | core extracted |
+| active current | from VDD, running | 300 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
 | outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.019 mV | fast | CI | core extracted, kit-cell sequencer |
 | trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
@@ -122,7 +122,7 @@ SystemVerilog model with parameters from block runs at the same corner.
 | core inside the window | VBG past 1.0 V before the filter's bypass opens | at least 0 | 19.5 us | slow | CI | core extracted |
 | chopper after the wake | rising PH1 edges in the last 100 us | at least 12 | 12 | every corner | CI | core extracted |
 | bandgap loop overshoot | as the stability row | 15 % | 0.09 % | fast | CI | core extracted |
-| active current budget | as the active current row | 150 uA | 109.3 uA | typ | CI | core extracted |
+| active current budget | as the active current row | 150 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
 | typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | -0.003 C | typ | CI | core extracted |
 | loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.140 mV | slow, 49 % | CI | core extracted |
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
@@ -150,16 +150,22 @@ SystemVerilog model with parameters from block runs at the same corner.
 | READY after a 1 ms VDD ramp starts | slow, fast | 1180, 1108 us, 48 and 40 us after VTEMP has settled | `signoff sim`, `startup_ramp`, this tree | core extracted |
 | VTEMP output noise, 10 Hz to 100 kHz | typ, code 16 | 1.9 mV rms, estimate | by hand, `noise` | schematic, loop unchopped |
 | VTEMP noise density at 1 kHz and 100 kHz | typ, code 16 | 20.6 and 1.2 uV/rtHz, estimate | by hand, `noise` | schematic, loop unchopped |
-| one-point trim over 30 seeds | typ | codes 4 to 31; -7.65 to 2.63 C, seed 1 out of reach | `make trim_seeds`, earlier design | core extracted |
+| one-point trim over seeds | 30 at typ, 10 at slow and fast | codes 12 to 27; -0.93 to 2.64 C after trim; 5 of 50 spans under 24 C | `make trim_seeds`, this tree | core extracted |
 
 The noise figures are estimates from `.noise` (`make noise`, `benches/noise.sp`): ngspice has no periodic
 noise analysis and its devices are silent in transient runs, so the loop is held unchopped, with its
 chopper frozen in one phase. The amplifier's flicker noise then counts in full below the chopper frequency,
 which the running macro moves up to 125 kHz, so the low band is overstated.
 
-The one-point trim over 30 seeds is not met: one seed of 30 draws a core Delta VBE 3.4 mV low and needs a
-code above 31 (`doc/failure_trim_seeds.md`). That record was made with READY after 100 periods and the
-earlier filter and bias; the core and the trim are the same. It stands in `signoff/pending`.
+The one-point trim over seeds (`make trim_seeds` on this tree, core extracted, `doc/trim_seeds.md`) reaches
+every seed with its code and holds the error after trim within +-3 C, but 5 of the 50 seeds miss the 24 C span,
+at 23.86 to 23.99 C, so it stands in `signoff/pending` (`doc/failure_trim_seeds.md`, `doc/sigma_budget.md`).
+
+| corner | seeds | untrimmed VTEMP at 27 C, mean and sigma | codes | seeds at codes 12 to 15, 16 to 19, 20 to 23, 24 to 27 | error after trim | smallest span |
+|---|---|---|---|---|---|---|
+| typ | 30 | -0.75 C, 2.42 C | 13 to 25 | 15, 7, 7, 1 | -0.93 to 2.29 C | 23.92 C |
+| slow | 10 | -3.20 C, 2.99 C | 15 to 27 | 1, 3, 5, 1 | -0.53 to 2.64 C | 24.08 C |
+| fast | 10 | -0.83 C, 3.04 C | 12 to 24 | 4, 3, 2, 1 | -0.37 to 2.06 C | 23.86 C |
 
 ## Typical curves
 

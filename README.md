@@ -28,7 +28,7 @@ fast); while it injects inside the start-up window, eight more floor units speed
  PD  ---------------------------------> lvlshift -> PD_H, PDB_H to every block
  T[4:0] ------------------------------> lvlshift x5 -> TH, TBH
       +---- chop_ota <--- VA, VB ---- bgr_core <---- bgr_bias: mirror, start-up detector, PD clamps
-      |                          Q1 x8 | R1 + Q2 x64 | R2 + Q3 x32 -> VBG | Q4 x8 -> VBE
+      |                         Q1 x32 | R1 + Q2 x64 | R2 + Q3 x32 -> VBG | Q4 x8 -> VBE
       +--> sc_lpf (sample and hold) --> GATE             |                     |
                                                    trim_dac -> VREF -> vtemp_amp -> VTEMP
 ```
@@ -37,8 +37,8 @@ fast); while it injects inside the start-up window, eight more floor units speed
 
 | cell | file | contents |
 |---|---|---|
-| bgr_core | `analog/bgr_core.spice` | 120 npn13G2 units: Q1 of 8, Q2 of 64, Q3 of 32, Q4 of 8 and 8 dummies; R1 of 7 and R2 of 14 rsil units |
-| bgr_bias | `analog/bgr_bias.spice` | PMOS mirror (5, 5, 20, 30 uA and the amplifiers' bias), floor reference, start-up detector and boost, power-down clamps |
+| bgr_core | `analog/bgr_core.spice` | 144 npn13G2 units: Q1 of 32, Q2 of 64, Q3 of 32, Q4 of 8 and 8 dummies; R1 of 7 and R2 of 14 rsil units |
+| bgr_bias | `analog/bgr_bias.spice` | PMOS mirror (20, 5, 20, 30 uA and the amplifiers' bias), floor reference, start-up detector and boost, power-down clamps |
 | chop_ota | `analog/chop_ota.spice` | input chopper, PMOS pair and chopped mirror load in series units, Miller stage |
 | sc_lpf | `analog/sc_lpf.spice` | sample on PH1, share on PH2 with half-size dummies, start-up bypass |
 | trim_dac | `analog/trim_dac.spice` | rppd string with 31 equal taps and a 5-level NMOS selection tree |
@@ -96,7 +96,7 @@ every other block as its schematic.
 | VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.315 mV pp | fast, seed 26 | CI | core extracted |
 | wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI | core extracted |
 | READY after settling | READY less the time VTEMP settles | at least 0 | 32 us | slow | CI | core extracted |
-| active current | from VDD, running | 300 uA | 109.3 uA | typ | CI | core extracted |
+| active current | from VDD, running | 300 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
 | outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.019 mV | fast | CI | core extracted, kit-cell sequencer |
 | trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
@@ -123,7 +123,7 @@ every other block as its schematic.
 | core inside the window | VBG past 1.0 V before the filter's bypass opens | at least 0 | 19.5 us | slow | CI | core extracted |
 | chopper after the wake | rising PH1 edges in the last 100 us | at least 12 | 12 | every corner | CI | core extracted |
 | bandgap loop overshoot | as the stability row | 15 % | 0.09 % | fast | CI | core extracted |
-| active current budget | as the active current row | 150 uA | 109.3 uA | typ | CI | core extracted |
+| active current budget | as the active current row | 150 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
 | typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | -0.003 C | typ | CI | core extracted |
 | loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.140 mV | slow, 49 % | CI | core extracted |
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
@@ -154,11 +154,12 @@ before the loop can hold its balance, so a timer in `logic_switch` tells such a 
 sequencer then counts 50 periods instead of 33: READY rises 48 us (slow) and 40 us (fast) after VTEMP has
 settled (`signoff sim` of `startup_ramp` on this tree, `doc/failure_slow_ramp_ready.md`).
 
-Two items are not met and stand in `signoff/pending`. The one-point trim over 30 seeds at typical
-(`make trim_seeds`) is not met: its codes run 4 to 31 and its errors after trim -7.65 to 2.63 C, because seed 1 draws
-a core Delta VBE 3.4 mV low and needs a code above 31 (`doc/failure_trim_seeds.md`); it has two attempts, and
-that record predates this design. CI takes 67 minutes against its 45-minute aim after three attempts
-(`doc/run_times.md`). The wake benches run the sequencer's gate-level netlist in Icarus through d_cosim,
+Two items are not met and stand in `signoff/pending`. The one-point trim over seeds (`make trim_seeds`, 30 at
+typical and 10 at slow and fast, `doc/trim_seeds.md`): since Q1 has 32 units at four times Q2's current, every
+seed trims with a code of 12 to 27 and errs -0.93 to 2.64 C after trim, but 5 of the 50 seeds miss the 24 C span
+by up to 0.14 C, because a 5-bit trim leaves its step only 0.774 to 0.800 C; three attempts are recorded
+(`doc/failure_trim_seeds.md`), and `doc/sigma_budget.md` derives the spread from the kit's mismatch cards and
+says what a fourth needs. CI takes longer than its 45-minute aim after three attempts (`doc/run_times.md`). The wake benches run the sequencer's gate-level netlist in Icarus through d_cosim,
 because the kit cells at transistor level stop ngspice at the reset release (`doc/failure_ngspice_stall.md`);
 every analog block, level shifter and the logic switch stay at transistor level, and the power-down bench
 keeps the kit cells too. The settled benches start from the chopped loop's balance, the mean of the loop held
@@ -211,7 +212,7 @@ Both install the Python packages they need and build the sequencer's netlist and
 | `make noise` | the `.noise` estimate of VTEMP at typical |
 | `make plots` | redraws the datasheet's curves in `doc/` from recorded runs |
 | `make transfer` | rewrites `benches/transfer.json`, the typical transfer, from a typical tempco run |
-| `make trim_seeds` | the one-point trim over 30 seeds at typical (`doc/failure_trim_seeds.md`) |
+| `make trim_seeds` | the one-point trim over 30 seeds at typical and 10 at slow and fast, into `doc/trim_seeds.md` |
 | `make crossings` | each block's shortest bench at the supply and process crossings that the corners miss (`doc/crossings.md`) |
 
 `make pictures` and the last six run outside CI, for their length or because they write into `doc/`.

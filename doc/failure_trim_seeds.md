@@ -49,15 +49,48 @@ so one such draw is enough to miss it.
 The 30-seed run is now `make trim_seeds`, outside CI: at about 320 s of CPU a seed (search and three
 trimmed runs, typ, by hand) it took a quarter of CI's time, and it stands in `signoff/pending` as `trim_seeds`.
 
-The third attempt has not been made. The error is Q1's and Q2's area draw, 1.0 mV sigma on Delta VBE, and
-VBG carries it as Delta VBE's relative error times about 0.36 V. With five bits and steps of at most
-0.8 C the trim can't span more than 24.8 C, so seed 1 (16.5 C out) is reached only by cutting that relative
-error by about 1.4 times. Three ways were weighed:
+## The record at three corners, and the third attempt
 
-| change | effect on the relative error | cost |
-|---|---|---|
-| twice the array (Q1 of 16 units, Q2 of 128) | 1.41 times smaller | 72 more HBTs in every bench; with 120 instead of 25 the wake runs took 1.5 times their CPU, and CI has no room for it |
-| Q1 run at four times Q2's current | Delta VBE 90 mV instead of 54 mV, 1.67 times smaller | a new core current plan, R1, R2 and layout, and every row run again; the mirror's ratio error enters Delta VBE |
-| Q1's role rotated among the 72 units each chopper period | averaged out over a rotation | switches in the emitter paths, whose drop at 5 uA must match to 0.1 mV, and a rotation counter |
+`make trim_seeds` now runs 30 seeds at typ and 10 at slow and fast and writes `trim_seeds.md`. Each seed also
+prints its untrimmed VTEMP at 27 C and, in C by its own sensitivity (its VTEMP at the chosen code, 85 C less
+-40 C), the largest step and the span at 27 C, read from the string's 32 taps while code 16 is held.
 
-The second is the likely third attempt.
+On the second attempt's core, with the present wake and sequencer (`make trim_seeds` on the tree of commit
+fae6aa0, before the third attempt):
+
+| corner | seeds meeting every goal | codes | error after trim | largest step | smallest span | untrimmed sigma |
+|---|---|---|---|---|---|---|
+| typ | 24 of 30 | 5 to 31 | -4.13 to 2.42 C | 0.799 C | 23.80 C | 4.39 C |
+| slow | 8 of 10 | 7 to 31 | -5.86 to 2.51 C | 0.804 C | 23.99 C | 5.71 C |
+| fast | 7 of 10 | 4 to 31 | -2.96 to 3.13 C | 0.797 C | 23.76 C | 5.66 C |
+
+Seed 1 needs a code past 31 at every corner, and 8 of the 50 seeds miss the 24 C span: a seed whose
+sensitivity is high has a smaller span in C, because the trim scales VBG and its step in millivolts does not
+follow the slope. The sigma budget (`sigma_budget.md`) derives both from the kit's cards.
+
+The third attempt keeps the density ratio and cuts Q1's share of the area error: Q1 of 32 units at 20 uA,
+four times Q2's current, in a 12 x 12 array (`layout.md`), with mirror A of four units. Delta VBE, R1, R2 and
+the core's nodes stay where they were (the typical transfer moved by 0.2 mV at 27 C, `make transfer`), and
+Delta VBE's error falls from 1.8 % to 1.04 % sigma, against the 0.8 % aimed at. The active current rises to
+125.0 uA at typ (`signoff sim` of `active`), and at slow READY now comes 24.0 us after VTEMP has settled,
+against 32 us before and the row's 20 us (`signoff sim` of `whole`).
+
+| corner | seeds meeting every goal | codes | error after trim | largest step | smallest span | untrimmed sigma |
+|---|---|---|---|---|---|---|
+| typ | 27 of 30 | 13 to 25 | -0.93 to 2.29 C | 0.788 C | 23.92 C | 2.42 C |
+| slow | 10 of 10 | 15 to 27 | -0.53 to 2.64 C | 0.793 C | 24.08 C | 2.99 C |
+| fast | 8 of 10 | 12 to 24 | -0.37 to 2.06 C | 0.786 C | 23.86 C | 3.04 C |
+
+Every seed at every corner now trims with a code of 12 to 27 and stays within -0.93 to 2.64 C after trim,
+and the untrimmed spread fell from 4.4 to 5.7 C sigma to 2.4 to 3.0 C. Five of the 50 seeds still miss the
+span, at 23.86 to 23.99 C: their sensitivity, 14.15 to 14.29 mV/C, sits 0.6 to 1.6 % above the typical transfer's 14.07 mV/C, and a 5-bit trim leaves the step
+only 0.774 to 0.800 C for corners and mismatch together.
+
+| attempt | change | codes | error after trim | untrimmed sigma | run |
+|---|---|---|---|---|---|
+| 3 | Q1 of 32 units at four times Q2's current, 12 x 12 array | 12 to 27 at all three corners, none outside 1 to 30 | -0.93 to 2.64 C, none outside; 5 of 50 seeds miss the span | 2.42 C at typ | `make trim_seeds`, extracted core of attempt 3 |
+
+Three attempts are recorded and `trim_seeds` stays in `signoff/pending`. What a fourth needs is in the sigma
+budget: the current ratio with Q1 and Q2 of 16 and 128 units at p = 6 for Delta VBE, and, for the span at every
+seed, a step that follows the sensitivity (a trim on the PTAT term) or more room between the 0.8 C step and the
+24 C span than five bits give.

@@ -22,13 +22,13 @@ devices and for short straps, Metal5 and TopMetal1 only for the Miller capacitor
 
 ![bgr_core](layout_bgr_core.png)
 
-The 10 x 12 npn13G2 array sits at the lower left, the seven Metal4 buses to its right, and the rsil
+The 12 x 12 npn13G2 array sits at the lower left, the seven Metal4 buses to its right, and the rsil
 array of 23 vertical units at the right edge.
 
 | part | arrangement |
 |---|---|
-| npn13G2 array | 120 single-emitter devices in 10 rows of 12 at 6.3 x 6.71 um pitch, neighbouring substrate rings shared |
-| array groups | Q1 8, Q2 64, Q3 32, Q4 8, dummies 8 (D, on VSS); map below |
+| npn13G2 array | 144 single-emitter devices in 12 rows of 12 at 6.3 x 6.71 um pitch, neighbouring substrate rings shared |
+| array groups | Q1 32, Q2 64, Q3 32, Q4 8, dummies 8 (D, on VSS); map below |
 | rsil array | `D B B A B B A B B A B A B A B B A B B A B B D` at 1.5 um pitch, A = R1 (7 units), B = R2 (14 units), D = dummy |
 | resistor units | w = 0.5 um, straight, as in the schematic: R1 l = 110 um, R2 l = 109 um; the dummies take R2's 109 um |
 | substrate ties | one ptap1 at the start of each array row, on VSS |
@@ -38,12 +38,14 @@ The array map, rows from bottom to top (the map is the same read from the top):
 
     D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D
     Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2
-    Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3
-    Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2
-    D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D
-    D  Q2 Q3 Q2 Q1 Q1 Q1 Q1 Q2 Q3 Q2 D
-    Q2 Q3 Q2 Q4 Q2 Q3 Q3 Q2 Q4 Q2 Q3 Q2
-    Q3 Q2 Q2 Q2 Q3 Q2 Q2 Q3 Q2 Q2 Q2 Q3
+    Q3 Q2 Q2 Q4 Q3 Q2 Q2 Q3 Q4 Q2 Q2 Q3
+    D  Q2 Q3 Q1 Q1 Q1 Q1 Q1 Q1 Q3 Q2 D
+    Q2 Q3 Q1 Q2 Q1 Q1 Q1 Q1 Q2 Q1 Q3 Q2
+    Q2 Q3 Q2 Q1 Q2 Q1 Q1 Q2 Q1 Q2 Q3 Q2
+    Q2 Q3 Q2 Q1 Q2 Q1 Q1 Q2 Q1 Q2 Q3 Q2
+    Q2 Q3 Q1 Q2 Q1 Q1 Q1 Q1 Q2 Q1 Q3 Q2
+    D  Q2 Q3 Q1 Q1 Q1 Q1 Q1 Q1 Q3 Q2 D
+    Q3 Q2 Q2 Q4 Q3 Q2 Q2 Q3 Q4 Q2 Q2 Q3
     Q2 Q4 Q2 Q3 Q2 Q2 Q2 Q2 Q3 Q2 Q4 Q2
     D  Q2 Q3 Q2 Q2 Q3 Q3 Q2 Q2 Q3 Q2 D
 
