@@ -12,11 +12,12 @@ from attempt import SimulationError, cosim_include, deck_lines, report, run_unti
 from meas import MeasureError
 
 # name, deck case, VDD ramp time, stop time
-# The PD case is the whole bench's stimulus, so it ends once the core has reached its operating point; the
-# others run until READY and eight settled periods after it. With PD low from the start the power-up timer
-# has run out before VDD_OK rises, so the VDD cases wait for the long count and DVDD last for the short one.
+# The PD case is the whole bench's stimulus, so it ends once the core has reached its operating point, about
+# 140 us after PD falls at slow, and held it four periods; the others run until READY and eight settled
+# periods after it. With PD low from the start the power-up timer has run out before VDD_OK rises, so the VDD
+# cases wait for the long count and DVDD last for the short one.
 CASES = (
-    ("pd", 1, 10e-6, 165e-6),
+    ("pd", 1, 10e-6, 200e-6),
     ("vdd_fast", 2, 10e-6, 530e-6),
     ("vdd_slow", 2, 1e-3, None),
     ("dvdd_last", 3, 10e-6, 360e-6),
