@@ -15,9 +15,9 @@ fraction of VBG.
 - Chopped bandgap loop: residual offset -0.14 to -0.07 mV (mean +-3 sigma, 30 seeds, slow), against
   +-5.5 mV unchopped
 - VTEMP ripple at the chopper frequency below 0.32 mV peak to peak
-- READY 284 us after PD falls, at least 32 us after VTEMP has settled, at every corner; 90 nJ a reading at
+- READY 284 us after PD falls, at least 24 us after VTEMP has settled, at every corner; 99 nJ a reading at
   typical
-- 109 uA from VDD when running, 12 nA from both supplies under PD
+- 125 uA from VDD when running, 12 nA from both supplies under PD
 - VDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, 125 kHz clock with a duty of 49 to 51 %
 - sg13_hv MOS, npn13G2, rsil, rppd, rhigh and cmim; wake-up sequencer in sg13g2_stdcell
 
@@ -75,7 +75,9 @@ capacitors and HBTs) and fast (ff, 3.6 V, 1.32 V, 85 C, best case).
 
 Every figure is the worst over the corners named, from the run named:
 
-- **CI** is the `.ci/run` of commit c2c89c2 in a fresh clone with an empty HOME and `../shared` beside it.
+- **CI** is the `.ci/run` of commit c2c89c2 in a fresh clone with an empty HOME and `../shared` beside it, made on
+  the earlier core with Q1 of 8 units.
+- **CI, last** is the `.ci/run` of commit d10557f, on this core, in the same way (`doc/run_times.md`).
 - **by hand** is a single `signoff sim signoff/thermo.toml BENCH --corner C` of the bench on this tree.
 
 The source says what was simulated. "Core extracted" means bgr_core and chop_ota extracted from their
@@ -91,9 +93,9 @@ SystemVerilog model with parameters from block runs at the same corner.
 | loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.137 to -0.070 mV | slow | CI | core extracted |
 | loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.47 to 5.77 mV | slow | CI | core extracted |
 | VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.315 mV pp | fast, seed 26 | CI | core extracted |
-| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI | core extracted |
-| READY after settling | READY less the time VTEMP settles | at least 0 | 32 us | slow | CI | core extracted |
-| active current | from VDD, running | 300 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
+| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI, last | core extracted |
+| READY after settling | READY less the time VTEMP settles | at least 0 | 24 us | slow | CI, last | core extracted |
+| active current | from VDD, running | 300 uA | 125.0 uA | typ | CI, last | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
 | outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.019 mV | fast | CI | core extracted, kit-cell sequencer |
 | trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
@@ -118,17 +120,17 @@ SystemVerilog model with parameters from block runs at the same corner.
 | parameter | conditions | limit | result | worst at | run | source |
 |---|---|---|---|---|---|---|
 | wake within 300 us | PD falling to READY, VTEMP settled before it | 300 us | 284 us | every corner | CI | core extracted |
-| READY margin | READY less the time VTEMP settles | at least 20 us | 32 us | slow | CI | core extracted |
+| READY margin | READY less the time VTEMP settles | at least 20 us | 24 us | slow | CI, last | core extracted |
 | core inside the window | VBG past 1.0 V before the filter's bypass opens | at least 0 | 19.5 us | slow | CI | core extracted |
 | chopper after the wake | rising PH1 edges in the last 100 us | at least 12 | 12 | every corner | CI | core extracted |
 | bandgap loop overshoot | as the stability row | 15 % | 0.09 % | fast | CI | core extracted |
-| active current budget | as the active current row | 150 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
+| active current budget | as the active current row | 150 uA | 125.0 uA | typ | CI, last | core extracted |
 | typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | -0.003 C | typ | CI | core extracted |
 | loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.140 mV | slow, 49 % | CI | core extracted |
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
 | trim span with tap mismatch | 30 seeds | at least 24 C | 24.30 C | typ, seed 28 | CI | schematic |
 | Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.055 V | typ | CI | core extracted |
-| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 1 | slow, fast | `signoff sim`, this tree | core extracted |
+| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 1 | slow, fast | CI, last | core extracted |
 | start-up with DVDD last | VDD up, PD low, DVDD ramping | 1 case | 1 | every corner | CI | core extracted |
 | start-up from the low-current point | GATE held 40 us, then let go | 1 case | 1 | every corner | CI | core extracted |
 | level shifter | follows 125 kHz both ways; duty error | flips; 50 ns | flips; 6.8 ns | slow | CI | schematic |
@@ -144,10 +146,10 @@ SystemVerilog model with parameters from block runs at the same corner.
 | parameter | conditions | value | run | source |
 |---|---|---|---|---|
 | VBG | typ, 27 C | 1.068 V | by hand, `model` | unchopped loop at the chopped loop's offset |
-| VTEMP settled after wake, code 16 | typ, slow, fast | 1.1796, 0.2336, 2.0227 V | CI, `whole` | core extracted |
-| VTEMP settled within 1.4 mV after PD falls | typ, slow, fast | 196, 252, 164 us | CI, `whole` | core extracted |
-| energy per reading, PD falling to READY, both supplies | typ, slow, fast | 90, 54, 127 nJ | CI, `whole` | core extracted |
-| READY after a 1 ms VDD ramp starts | slow, fast | 1180, 1108 us, 48 and 40 us after VTEMP has settled | `signoff sim`, `startup_ramp`, this tree | core extracted |
+| VTEMP settled after wake, code 16 | typ, slow, fast | 1.1795, 0.2336, 2.0226 V | CI, last, `whole` | core extracted |
+| VTEMP settled within 1.4 mV after PD falls | typ, slow, fast | 204, 260, 164 us | CI, last, `whole` | core extracted |
+| energy per reading, PD falling to READY, both supplies | typ, slow, fast | 99, 59, 141 nJ | CI, last, `whole` | core extracted |
+| READY after a 1 ms VDD ramp starts | slow, fast | 1180, 1108 us, 48 and 24 us after VTEMP has settled | CI, last, `startup_ramp` | core extracted |
 | VTEMP output noise, 10 Hz to 100 kHz | typ, code 16 | 1.9 mV rms, estimate | by hand, `noise` | schematic, loop unchopped |
 | VTEMP noise density at 1 kHz and 100 kHz | typ, code 16 | 20.6 and 1.2 uV/rtHz, estimate | by hand, `noise` | schematic, loop unchopped |
 | one-point trim over seeds | 30 at typ, 10 at slow and fast | codes 12 to 27; -0.93 to 2.64 C after trim; 5 of 50 spans under 24 C | `make trim_seeds`, this tree | core extracted |
@@ -212,16 +214,16 @@ stays below a tenth of that, so the ADC may sample at any phase of CLK. Sample o
 
 While PD is high every branch is off, the outputs sit at ground, and the macro draws about 12 nA at fast.
 CLK may keep running: a clock gate at the pin stops it inside the macro. When PD falls, READY rises after
-the sequencer's count, 284 us at 125 kHz, and VTEMP has settled at least 32 us before that (slow). A PD
+the sequencer's count, 284 us at 125 kHz, and VTEMP has settled at least 24 us before that (slow). A PD
 pulse restarts the count; the sequencer bench checks pulses of two and three periods. With PD held low
 the macro also wakes by itself when VDD comes up, and DVDD may come up last. When VDD_OK rises long after
 the sequencer's supply, as after a VDD ramp with PD low, the count is 50 periods instead of 33, because the
 loop holds its balance only once VDD is near 2.7 V: after a 1 ms ramp READY rises 1180 us (slow) and 1108 us
-(fast) after the ramp begins, 48 and 40 us after VTEMP has settled. A chip that wants the short count wakes
+(fast) after the ramp begins, 48 and 24 us after VTEMP has settled. A chip that wants the short count wakes
 the macro from PD once VDD is up.
 
-A reading costs 54 to 127 nJ from both supplies, 90 nJ at typical, from PD falling to READY; one reading a
-second averages about 27 nA from 3.3 V at typical, against 12 nA under PD.
+A reading costs 59 to 141 nJ from both supplies, 99 nJ at typical, from PD falling to READY; one reading a
+second averages about 30 nA from 3.3 V at typical, against 12 nA under PD.
 
 ### One-point trim at 27 C
 
@@ -246,9 +248,8 @@ largest unchopped offset gave -0.200 mV against the 0.3 mV limit. At 48 % that s
 
 ## Sign-off status
 
-The last CI, on commit c140eaa, ended SIGNOFF OPEN with every row met except `startup_slow_ramp`, since
-repaired by the power-up count (`signoff sim` at slow and fast on this tree). `signoff/pending` lists the
-one-point trim over 30 seeds and CI's time. The stretch
-loop offset row (0.1 mV) is missed at -0.138 mV and gates nothing. The drawn blocks' configurations pass.
+The last CI, on commit d10557f, ended SIGNOFF PASS on all three configurations, with 47 of 47 rows and three
+planted faults caught. `signoff/pending` lists the one-point trim over seeds, which runs outside CI. The stretch
+loop offset row (0.1 mV) is missed at -0.144 mV in the last CI and gates nothing. The drawn blocks' configurations pass.
 The last `--release` run, on commit 5243408 with READY after 100 periods, ended SIGNOFF PASS with 40 of 40
 rows and three planted faults caught.

@@ -83,7 +83,8 @@ code against the typical transfer below.
 `DATASHEET.md` holds the electrical table, the typical curves and the application notes; the tables below
 are the same as its own. **CI** is the `.ci/run` of commit c2c89c2 in a fresh clone with an empty HOME and
 `../shared` beside it (4020 s, exit 0, SIGNOFF OPEN on `signoff/thermo.toml`, SIGNOFF PASS on bgr_core and
-SIGNOFF PASS on chop_ota). **by hand** is one `signoff sim signoff/thermo.toml BENCH --corner C` on
+SIGNOFF PASS on chop_ota), made on the earlier core with Q1 of 8 units. **CI, last** is the `.ci/run` of
+commit d10557f, on this core, in the same way (`doc/run_times.md`); its report holds every figure. **by hand** is one `signoff sim signoff/thermo.toml BENCH --corner C` on
 this tree. "Core extracted" means bgr_core and chop_ota extracted from their layout, capacitance only, with
 every other block as its schematic.
 
@@ -94,9 +95,9 @@ every other block as its schematic.
 | loop offset, chopped | slow, 30 seeds, mean +-3 sigma | +-0.3 mV | -0.137 to -0.070 mV | slow | CI | core extracted |
 | loop offset, unchopped | slow, 30 seeds, mean +-3 sigma | printed | -5.47 to 5.77 mV | slow | CI | core extracted |
 | VTEMP ripple | settled, 30 seeds at every corner | 1.0 mV pp | 0.315 mV pp | fast, seed 26 | CI | core extracted |
-| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI | core extracted |
-| READY after settling | READY less the time VTEMP settles | at least 0 | 32 us | slow | CI | core extracted |
-| active current | from VDD, running | 300 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
+| wake-up time | PD falling to VTEMP within 1.4 mV and READY high | 1000 us | 284 us | every corner | CI, last | core extracted |
+| READY after settling | READY less the time VTEMP settles | at least 0 | 24 us | slow | CI, last | core extracted |
+| active current | from VDD, running | 300 uA | 125.0 uA | typ | CI, last | core extracted |
 | power-down current | VDD and DVDD, PD high, CLK running | 200 nA | 11.6 nA | fast | CI | core extracted, kit-cell sequencer |
 | outputs in power-down | VBG, VTEMP, READY | 1 mV | 0.019 mV | fast | CI | core extracted, kit-cell sequencer |
 | trim step, largest | 27 C, in C by the corner's sensitivity | 0.8 C | 0.787 C | slow | CI | model |
@@ -119,17 +120,17 @@ every other block as its schematic.
 | parameter | conditions | limit | result | worst at | run | source |
 |---|---|---|---|---|---|---|
 | wake within 300 us | PD falling to READY, VTEMP settled before it | 300 us | 284 us | every corner | CI | core extracted |
-| READY margin | READY less the time VTEMP settles | at least 20 us | 32 us | slow | CI | core extracted |
+| READY margin | READY less the time VTEMP settles | at least 20 us | 24 us | slow | CI, last | core extracted |
 | core inside the window | VBG past 1.0 V before the filter's bypass opens | at least 0 | 19.5 us | slow | CI | core extracted |
 | chopper after the wake | rising PH1 edges in the last 100 us | at least 12 | 12 | every corner | CI | core extracted |
 | bandgap loop overshoot | as the stability row | 15 % | 0.09 % | fast | CI | core extracted |
-| active current budget | as the active current row | 150 uA | 125.0 uA | typ | `signoff sim`, this tree | core extracted |
+| active current budget | as the active current row | 150 uA | 125.0 uA | typ | CI, last | core extracted |
 | typical transfer | fresh five-point fit against `benches/transfer.json` at 27 C | +-0.1 C | -0.003 C | typ | CI | core extracted |
 | loop offset at the duty's ends | CLK duty 49 and 51 %, the two seeds of largest unchopped offset | +-0.3 mV | -0.140 mV | slow, 49 % | CI | core extracted |
 | trim step with tap mismatch | 30 seeds | 0.8 C | 0.790 C | typ, seed 11 | CI | schematic |
 | trim span with tap mismatch | 30 seeds | at least 24 C | 24.30 C | typ, seed 28 | CI | schematic |
 | Miller node of the loop amplifier | lowest from PD falling | at least -0.3 V | -0.055 V | typ | CI | core extracted |
-| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 1 | slow, fast | `signoff sim`, this tree | core extracted |
+| start-up with a 1 ms VDD ramp | VDD ramping with PD low, slow and fast | 1 case | 1 | slow, fast | CI, last | core extracted |
 | start-up with DVDD last | VDD up, PD low, DVDD ramping | 1 case | 1 | every corner | CI | core extracted |
 | start-up from the low-current point | GATE held 40 us, then let go | 1 case | 1 | every corner | CI | core extracted |
 | level shifter | follows 125 kHz both ways; duty error | flips; 50 ns | flips; 6.8 ns | slow | CI | schematic |
@@ -140,26 +141,27 @@ every other block as its schematic.
 | chopper phases | gap between phases | at least 10 ns | 13.4 ns | fast | CI | schematic |
 | chopper phases | slowest 10-90 % edge into 150 fF | 5 ns | 1.82 ns | slow | CI | schematic |
 
-The wake at each corner, from the whole-circuit runs of CI (`whole`, core extracted). The energy is drawn
+The wake at each corner, from the whole-circuit runs of the last CI (`whole`, core extracted). The energy is drawn
 from both supplies from PD falling until READY, the cost of one reading.
 
 | corner | READY after PD falls | VTEMP within 1.4 mV | VBG past 1.0 V | window closes | energy per reading |
 |---|---|---|---|---|---|
-| typ | 284 us | 196 us | 74 us | 124 us | 90 nJ |
-| slow | 284 us | 252 us | 105 us | 124 us | 54 nJ |
-| fast | 284 us | 164 us | 51 us | 124 us | 127 nJ |
+| typ | 284 us | 204 us | 86 us | 124 us | 99 nJ |
+| slow | 284 us | 260 us | 118 us | 124 us | 59 nJ |
+| fast | 284 us | 164 us | 61 us | 124 us | 141 nJ |
 
 After a 1 ms VDD ramp with PD low the count starts when VDD passes the VDD detector's threshold, well
 before the loop can hold its balance, so a timer in `logic_switch` tells such a power-up from a wake and the
-sequencer then counts 50 periods instead of 33: READY rises 48 us (slow) and 40 us (fast) after VTEMP has
-settled (`signoff sim` of `startup_ramp` on this tree, `doc/failure_slow_ramp_ready.md`).
+sequencer then counts 50 periods instead of 33: READY rises 48 us (slow) and 24 us (fast) after VTEMP has
+settled (`startup_ramp` in the last CI, `doc/failure_slow_ramp_ready.md`).
 
-Two items are not met and stand in `signoff/pending`. The one-point trim over seeds (`make trim_seeds`, 30 at
+One item is not met and stands in `signoff/pending`, the one-point trim over seeds (`make trim_seeds`, 30 at
 typical and 10 at slow and fast, `doc/trim_seeds.md`): since Q1 has 32 units at four times Q2's current, every
 seed trims with a code of 12 to 27 and errs -0.93 to 2.64 C after trim, but 5 of the 50 seeds miss the 24 C span
 by up to 0.14 C, because a 5-bit trim leaves its step only 0.774 to 0.800 C; three attempts are recorded
 (`doc/failure_trim_seeds.md`), and `doc/sigma_budget.md` derives the spread from the kit's mismatch cards and
-says what a fourth needs. CI takes longer than its 45-minute aim after three attempts (`doc/run_times.md`). The wake benches run the sequencer's gate-level netlist in Icarus through d_cosim,
+says what a fourth needs. The last CI took 41 minutes, within its 45-minute aim by about 4 minutes
+(`doc/run_times.md`). The wake benches run the sequencer's gate-level netlist in Icarus through d_cosim,
 because the kit cells at transistor level stop ngspice at the reset release (`doc/failure_ngspice_stall.md`);
 every analog block, level shifter and the logic switch stay at transistor level, and the power-down bench
 keeps the kit cells too. The settled benches start from the chopped loop's balance, the mean of the loop held
@@ -187,10 +189,10 @@ specification; `signoff run signoff/bgr_core.toml` and `signoff/chop_ota.toml` c
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
-On this tree the design is not yet signed off: `signoff/pending` lists the one-point trim over 30 seeds and
-CI's time. The last CI, on commit c140eaa, ended SIGNOFF OPEN with `startup_slow_ramp` missed, since repaired
-by the power-up count; both drawn blocks pass. The stretch row on
-the loop offset (0.1 mV) is missed at -0.138 mV; a stretch row gates nothing. The last `signoff run
+The last CI, on commit d10557f, ended SIGNOFF PASS on all three configurations, with 47 of 47 rows and 3 of
+3 planted faults on `signoff/thermo.toml`, in 2473 s. `signoff/pending` still lists the one-point trim over
+seeds, a make target outside CI. The stretch row on
+the loop offset (0.1 mV) is missed at -0.144 mV in the last CI; a stretch row gates nothing. The last `signoff run
 --release` was made on commit 5243408, an earlier design with READY after 100 periods: SIGNOFF PASS on all
 three configurations, 40 of 40 rows and 3 of 3 faults on `signoff/thermo.toml`.
 

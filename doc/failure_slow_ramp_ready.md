@@ -41,3 +41,6 @@ extracted, the other blocks as schematics):
 | wake from PD, `whole` (short count) | typ | 284.02 us after PD falls | 88.02 us |
 
 The wake is unchanged. The VDD cases now run 560 us past VDD passing 2.3 V, and the 10 us ramp 530 us.
+
+With Q1 of 32 units (the third attempt of `failure_trim_seeds.md`) the last CI, on commit d10557f, gives READY
+1180 and 1108 us after the ramp begins, 48 us (slow) and 24 us (fast) after VTEMP has settled.

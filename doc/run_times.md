@@ -8,11 +8,14 @@ benches start only once the 120 settled runs of `ripple` and `offset` are under 
 
 ## The last CI
 
-`.ci/run` on commit c140eaa, in a fresh clone with an empty HOME and `../shared` beside it, took 3412 s (57
-minutes), exit 0, 153 tests passed, SIGNOFF OPEN on `signoff/thermo.toml` (46 of 47 rows), SIGNOFF PASS on
-bgr_core and SIGNOFF PASS on chop_ota. The spec check of `signoff/thermo.toml` took 2879 s and its planted faults 512 s. The commit
-runs the same decks as c2c89c2 and only moves the whole bench's d_cosim swap into `benches/attempt.py`. That
-is over the 45-minute aim, and `ci_time` stands in `signoff/pending` with three attempts:
+`.ci/run` on commit d10557f, in a fresh clone with an empty HOME and `../shared` beside it, took 2473 s (41
+minutes), exit 0, 156 tests passed, SIGNOFF PASS on `signoff/thermo.toml` (47 of 47 rows, planted faults 3 of
+3), SIGNOFF PASS on bgr_core and on chop_ota. The spec check took 2061 s and the planted faults 393 s; the
+spec benches took 14512 s of CPU and 6.58 M Newton iterations. That is within the 45-minute aim, by 227 s.
+
+The run of commit 8986c5c just before it took 2647 s but missed the `startup` row at slow, because the case
+that wakes from PD ended before the core with Q1 of 32 units had reached its operating point
+(`failure_startup_pd_length.md`); d10557f ends that case at 200 us instead of 165 us.
 
 | attempt | commit | what changed | wall time | spec check | faults | CPU of the spec benches | Newton iterations |
 |---|---|---|---|---|---|---|---|
@@ -20,48 +23,65 @@ is over the 45-minute aim, and `ci_time` stands in `signoff/pending` with three 
 | 2 | e483774 | settled runs from the mean of the two held phases, 138 and 154 us; every settled and wake bench at 1e-3 first | 4197 s | 3364 s | 805 s | 23230 s | 7.36 M |
 | 3 | c2c89c2 | ripple, offset and active end at 122 us | 4020 s | 3518 s | 465 s | 24199 s | 6.95 M |
 | 3, again | c140eaa | the same decks | 3412 s | 2879 s | 512 s | 19849 s | 6.95 M |
+| | 8986c5c | the power-up count, longer VDD cases, Q1 of 32 units, trim27 reads the string's taps | 2647 s | 2207 s | 421 s | 15478 s | 6.56 M |
+| | d10557f | the PD case of `startup` ends at 200 us | 2473 s | 2061 s | 393 s | 14512 s | 6.58 M |
 
-The third attempt cut the Newton iterations of `ripple` by 12 % and of `offset` by 10 %, but the machine ran
-slower during its settled benches: `tempco` and `trim27`, unchanged, took the same iterations as in the
-second and 21 and 19 % more CPU. What is left, read from these runs: the locked rows go first, so the wake
-benches, with runs of up to 11 minutes (`whole` at slow, at 1e-4), start only after the 120 settled runs;
-the planted fault on the trim switches runs the model bench again, whose five temperature runs at typ take
-most of its time; and stalled attempts still take about a seventh of the CPU.
+The last two runs did more simulation than c140eaa's, not less: the runs of `startup_ramp` and of the 10 us
+VDD ramp are longer (below) and the core has 24 more HBTs. They took fewer iterations because fewer attempts
+stalled (`loopstep` 3 stalled attempts against 10, `startup_dvdd_last` 4 against 6), and less CPU a Newton
+iteration, 2.2 ms against 2.9 ms, on the same machine with no other load. The margin to the aim therefore
+rests on the machine's speed of the day and on where ngspice stalls, which moves with any change of step.
+What is left to cut, read from these runs: the locked rows go first, so the wake benches, with runs of up to
+9 minutes (`startup_ramp` at slow), start only after the 120 settled runs; the planted fault on the trim
+switches runs the model bench again; stalled attempts take about a seventh of the CPU.
+
+## Costs of the changes since c140eaa
+
+Each from `rusage all` of one run, the `.ci/run` of c140eaa before and that of d10557f after, CPU on a loaded
+machine:
+
+| bench, run | change | before | after |
+|---|---|---|---|
+| startup_ramp, slow, 1 ms ramp | ends 560 us after VDD passes 2.3 V, was 340 us (1417 us, was 1197 us); core of 144 HBTs | 498 s, 126 k iterations | 517 s (second attempt), 181 k iterations |
+| startup, slow, 10 us VDD ramp | ends at 530 us, was 360 us, for the count of 50 | 360 s, 90 k iterations | 383 s, 135 k iterations |
+| startup, every corner, PD case | ends at 200 us, was 165 us | in the bench's 1963 s | in the bench's 1526 s |
+| trim27, every corner | the search run also writes the string's 32 taps | 796 s in all | 755 s in all |
+| whole, slow | core of 144 HBTs | 600 s, 163 k iterations | 436 s, 163 k iterations |
 
 ## One run of each bench
 
-From the `.ci/run` of c140eaa above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
+From the `.ci/run` of d10557f above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
 several ngspice runs; the table gives the largest and the sum). CPU times are for eight processes sharing
 the machine; a stalled attempt counts with the CPU it took until it stalled.
 
-Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of c140eaa.
+Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of d10557f.
 
 | bench | ngspice runs | stalled attempts | CPU in all | largest run | its CPU | accepted | rejected | iterations |
 |---|---|---|---|---|---|---|---|---|
-| active | 1 | 0 | 63 s | typ/attempt_1.log | 63 s | 3104 | 973 | 19 k |
-| clkgen | 3 | 0 | 33 s | typ/run.log | 12 s | 32855 | 366 | 69 k |
-| downshift | 3 | 0 | 8 s | fast/run.log | 3 s | 3400 | 435 | 12 k |
+| active | 1 | 0 | 42 s | typ/attempt_1.log | 42 s | 3104 | 973 | 19 k |
+| clkgen | 3 | 0 | 26 s | typ/run.log | 9 s | 32855 | 366 | 69 k |
+| downshift | 3 | 0 | 6 s | slow/run.log | 2 s | 3344 | 386 | 13 k |
 | flow | 0 | | | no ngspice run | | | | |
-| loopstep | 13 | 10 | 1759 s | slow/attempt_7.log | 273 s | 21505 | 5775 | 94 k |
-| lvlshift | 5 | 0 | 10 s | slow/run.log | 2 s | 20302 | 149 | 42 k |
-| model | 19 | 5 | 885 s | typ/tempco_-40/tempco_4.log | 129 s | 8923 | 3022 | 42 k |
-| offset | 38 | 8 | 1894 s | slow_sample_29/attempt_2.log | 67 s | 3214 | 1013 | 23 k |
-| offset_duty | 4 | 0 | 293 s | slow_duty_0.49_sample_2/attempt_1.log | 86 s | 3252 | 1043 | 23 k |
-| pd | 3 | 0 | 66 s | fast/run.log | 23 s | 952 | 32 | 3 k |
-| ripple | 119 | 29 | 6053 s | typ_sample_26/attempt_4.log | 91 s | 6866 | 2268 | 32 k |
-| seqtb | 3 | 0 | 105 s | typ/offset/model_offset_1.log | 62 s | 3104 | 973 | 19 k |
-| startup | 10 | 4 | 1963 s | slow/vdd_fast/startup_2.log | 360 s | 19580 | 6413 | 90 k |
-| startup_dvdd_last | 9 | 6 | 1740 s | slow/dvdd_last/startup_4.log | 654 s | 39946 | 12345 | 167 k |
-| startup_low_current | 3 | 0 | 625 s | slow/low_current/startup_1.log | 240 s | 11357 | 3736 | 56 k |
-| startup_ramp | 2 | 0 | 927 s | slow/vdd_slow/startup_1.log | 498 s | 29993 | 7879 | 126 k |
-| tempco | 22 | 7 | 1071 s | typ/tempco_-40_4.log | 96 s | 8923 | 3022 | 42 k |
-| trim27 | 17 | 5 | 796 s | slow/search_1.log | 78 s | 5102 | 1453 | 33 k |
-| trim_units | 30 | 0 | 2 s | typ_sample_15/run.log | 0 s | 0 | 0 | 0 k |
-| vtemp_ac | 3 | 0 | 7 s | slow/run.log | 3 s | 0 | 0 | 2 k |
-| whole | 9 | 6 | 1549 s | slow/attempt_4.log | 600 s | 39200 | 12124 | 163 k |
+| loopstep | 6 | 3 | 447 s | slow/attempt_2.log | 106 s | 7612 | 2339 | 55 k |
+| lvlshift | 5 | 0 | 9 s | slow_dvdd_1.08_vdd_3.6/run.log | 2 s | 20328 | 143 | 42 k |
+| model | 20 | 3 | 533 s | typ/tempco_-40/tempco_1.log | 57 s | 4286 | 1428 | 27 k |
+| offset | 41 | 11 | 1709 s | slow_sample_6/attempt_4.log | 71 s | 6975 | 2433 | 33 k |
+| offset_duty | 4 | 0 | 191 s | slow_duty_0.51_sample_2/attempt_1.log | 56 s | 3362 | 1065 | 25 k |
+| pd | 3 | 0 | 50 s | fast/run.log | 18 s | 953 | 39 | 3 k |
+| ripple | 122 | 32 | 4825 s | slow_sample_6/attempt_4.log | 74 s | 6975 | 2433 | 33 k |
+| seqtb | 4 | 0 | 71 s | typ/offset/model_offset_1.log | 42 s | 3104 | 973 | 19 k |
+| startup | 9 | 3 | 1526 s | slow/vdd_fast/startup_2.log | 383 s | 29299 | 9659 | 135 k |
+| startup_dvdd_last | 7 | 4 | 810 s | slow/dvdd_last/startup_2.log | 264 s | 19659 | 6451 | 93 k |
+| startup_low_current | 3 | 0 | 413 s | slow/low_current/startup_1.log | 149 s | 11380 | 3721 | 56 k |
+| startup_ramp | 3 | 1 | 924 s | slow/vdd_slow/startup_2.log | 517 s | 42400 | 11973 | 181 k |
+| tempco | 19 | 4 | 918 s | slow/tempco_-40_1.log | 69 s | 3925 | 1161 | 29 k |
+| trim27 | 16 | 4 | 755 s | slow/search_1.log | 78 s | 5102 | 1453 | 33 k |
+| trim_units | 30 | 0 | 1 s | typ_sample_3/run.log | 0 s | 0 | 0 | 0 k |
+| vtemp_ac | 3 | 0 | 6 s | typ/run.log | 2 s | 0 | 0 | 1 k |
+| whole | 9 | 6 | 1249 s | slow/attempt_4.log | 436 s | 39244 | 12190 | 163 k |
 
 No stimulus runs twice but one. The start-up bench's wake from PD, the whole bench's stimulus, ends once the
-core has reached its operating point (165 us). The model bench at typ still repeats the tempco bench's five
+core has reached its operating point (200 us). The model bench at typ still repeats the tempco bench's five
 runs at typ for its agreement row, because a bench can't read another bench's results in signoff; that is
 about 500 s of CPU, and the planted fault on the trim switches runs the model bench again after the spec
 check.

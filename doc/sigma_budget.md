@@ -133,7 +133,7 @@ units and 15 uA, and it reaches neither aim. By hand with the runs' coefficients
 | change | HBT instances, 120 in the earlier core with 8 dummies | added current | layout and other costs | use |
 |---|---|---|---|---|
 | (a) p = 6, Q1 of 16, Q2 of 128 | 192, 1.6 times | 25 uA, to about 134 uA | array from 10 x 12 to about 14 x 14 cells, R1 of 13 units, mirror A of 6 units, VA up by VT ln 6 (36 mV at -40 C) at the loop amplifier's input | the next attempt: both aims met by hand |
-| (b) Q1 of 56, Q2 of 448 | 552, 4.6 times | none | array of about 4.6 times the area | no, for CI time, which is already 57 minutes (Run times) |
+| (b) Q1 of 56, Q2 of 448 | 552, 4.6 times | none | array of about 4.6 times the area | no, for CI time, 41 minutes in the last CI against a 45-minute aim (`run_times.md`) |
 | (c) PTAT trim | 120 | none | 31 tap units of about 34 ohm in R1 and VREF from a fixed divider. The 62-switch tree moves before the loop amplifier's chopper, so offset and ripple must be run again. The step follows T (0.61 C at -40 C, 0.94 C at 85 C), and VBG moves by up to +-22 mV over the codes. | after (a), if the error after trim must fall below 0.5 C |
 
 After (a) the largest terms are the VTEMP stage's offset (19 mV), the mirror and Q4 (10 mV each). Candidates
