@@ -8,6 +8,8 @@ benches start only once the 120 settled runs of `ripple` and `offset` are under 
 
 ## The last CI
 
+`.ci/run` on commit eb20b59, in a fresh clone of main with an empty HOME and `../shared` beside it, took 2571 s, exit 0, 156 tests passed, SIGNOFF PASS on `signoff/thermo.toml` (47 of 47 rows, planted faults 3 of 3), SIGNOFF PASS on bgr_core and on chop_ota. The spec check took 2167 s and the planted faults 384 s; the spec benches took 15301 s of CPU and 6.58 M Newton iterations. The table of one run of each bench below is from this run. The run of d10557f before it, same decks:
+
 `.ci/run` on commit d10557f, in a fresh clone with an empty HOME and `../shared` beside it, took 2473 s (41
 minutes), exit 0, 156 tests passed, SIGNOFF PASS on `signoff/thermo.toml` (47 of 47 rows, planted faults 3 of
 3), SIGNOFF PASS on bgr_core and on chop_ota. The spec check took 2061 s and the planted faults 393 s; the
@@ -50,35 +52,35 @@ machine:
 
 ## One run of each bench
 
-From the `.ci/run` of d10557f above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
+From the `.ci/run` of eb20b59 above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
 several ngspice runs; the table gives the largest and the sum). CPU times are for eight processes sharing
 the machine; a stalled attempt counts with the CPU it took until it stalled.
 
-Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of d10557f.
+Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of eb20b59.
 
 | bench | ngspice runs | stalled attempts | CPU in all | largest run | its CPU | accepted | rejected | iterations |
 |---|---|---|---|---|---|---|---|---|
-| active | 1 | 0 | 42 s | typ/attempt_1.log | 42 s | 3104 | 973 | 19 k |
-| clkgen | 3 | 0 | 26 s | typ/run.log | 9 s | 32855 | 366 | 69 k |
+| active | 1 | 0 | 46 s | typ/attempt_1.log | 46 s | 3104 | 973 | 19 k |
+| clkgen | 3 | 0 | 26 s | slow/run.log | 9 s | 32829 | 417 | 69 k |
 | downshift | 3 | 0 | 6 s | slow/run.log | 2 s | 3344 | 386 | 13 k |
 | flow | 0 | | | no ngspice run | | | | |
-| loopstep | 6 | 3 | 447 s | slow/attempt_2.log | 106 s | 7612 | 2339 | 55 k |
-| lvlshift | 5 | 0 | 9 s | slow_dvdd_1.08_vdd_3.6/run.log | 2 s | 20328 | 143 | 42 k |
-| model | 20 | 3 | 533 s | typ/tempco_-40/tempco_1.log | 57 s | 4286 | 1428 | 27 k |
-| offset | 41 | 11 | 1709 s | slow_sample_6/attempt_4.log | 71 s | 6975 | 2433 | 33 k |
-| offset_duty | 4 | 0 | 191 s | slow_duty_0.51_sample_2/attempt_1.log | 56 s | 3362 | 1065 | 25 k |
-| pd | 3 | 0 | 50 s | fast/run.log | 18 s | 953 | 39 | 3 k |
-| ripple | 122 | 32 | 4825 s | slow_sample_6/attempt_4.log | 74 s | 6975 | 2433 | 33 k |
-| seqtb | 4 | 0 | 71 s | typ/offset/model_offset_1.log | 42 s | 3104 | 973 | 19 k |
-| startup | 9 | 3 | 1526 s | slow/vdd_fast/startup_2.log | 383 s | 29299 | 9659 | 135 k |
-| startup_dvdd_last | 7 | 4 | 810 s | slow/dvdd_last/startup_2.log | 264 s | 19659 | 6451 | 93 k |
-| startup_low_current | 3 | 0 | 413 s | slow/low_current/startup_1.log | 149 s | 11380 | 3721 | 56 k |
-| startup_ramp | 3 | 1 | 924 s | slow/vdd_slow/startup_2.log | 517 s | 42400 | 11973 | 181 k |
-| tempco | 19 | 4 | 918 s | slow/tempco_-40_1.log | 69 s | 3925 | 1161 | 29 k |
-| trim27 | 16 | 4 | 755 s | slow/search_1.log | 78 s | 5102 | 1453 | 33 k |
-| trim_units | 30 | 0 | 1 s | typ_sample_3/run.log | 0 s | 0 | 0 | 0 k |
-| vtemp_ac | 3 | 0 | 6 s | typ/run.log | 2 s | 0 | 0 | 1 k |
-| whole | 9 | 6 | 1249 s | slow/attempt_4.log | 436 s | 39244 | 12190 | 163 k |
+| loopstep | 6 | 3 | 505 s | slow/attempt_2.log | 122 s | 7612 | 2339 | 55 k |
+| lvlshift | 5 | 0 | 9 s | slow/run.log | 2 s | 20302 | 149 | 42 k |
+| model | 20 | 3 | 578 s | typ/tempco_-40/tempco_1.log | 64 s | 4286 | 1428 | 27 k |
+| offset | 41 | 11 | 1782 s | slow_sample_6/attempt_4.log | 74 s | 6975 | 2433 | 33 k |
+| offset_duty | 4 | 0 | 196 s | slow_duty_0.51_sample_2/attempt_1.log | 55 s | 3362 | 1065 | 25 k |
+| pd | 3 | 0 | 55 s | fast/run.log | 20 s | 953 | 39 | 3 k |
+| ripple | 122 | 32 | 5171 s | fast_sample_10/attempt_4.log | 80 s | 6698 | 2144 | 31 k |
+| seqtb | 4 | 0 | 74 s | typ/offset/model_offset_1.log | 44 s | 3104 | 973 | 19 k |
+| startup | 9 | 3 | 1550 s | slow/vdd_fast/startup_2.log | 398 s | 29299 | 9659 | 135 k |
+| startup_dvdd_last | 7 | 4 | 819 s | slow/dvdd_last/startup_2.log | 281 s | 19659 | 6451 | 93 k |
+| startup_low_current | 3 | 0 | 433 s | slow/low_current/startup_1.log | 162 s | 11380 | 3721 | 56 k |
+| startup_ramp | 3 | 1 | 942 s | slow/vdd_slow/startup_2.log | 523 s | 42400 | 11973 | 181 k |
+| tempco | 19 | 4 | 949 s | typ/tempco_0_1.log | 65 s | 4035 | 1262 | 26 k |
+| trim27 | 16 | 4 | 772 s | slow/search_1.log | 74 s | 5102 | 1453 | 33 k |
+| trim_units | 30 | 0 | 1 s | typ_sample_11/run.log | 0 s | 0 | 0 | 0 k |
+| vtemp_ac | 3 | 0 | 7 s | typ/run.log | 3 s | 0 | 0 | 1 k |
+| whole | 9 | 6 | 1379 s | slow/attempt_4.log | 469 s | 39244 | 12190 | 163 k |
 
 No stimulus runs twice but one. The start-up bench's wake from PD, the whole bench's stimulus, ends once the
 core has reached its operating point (200 us). The model bench at typ still repeats the tempco bench's five
