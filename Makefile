@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 LAYOUT_GDS = build/layout/bgr_core.gds build/layout/chop_ota.gds
 CORE_NETLIST = build/layout/bgr_core.spice
 
-.PHONY: all deps seq cosim layout pictures whole test transfer trim_seeds crossings flow model_records noise plots clean
+.PHONY: all deps seq cosim layout pictures whole test transfer trim_seeds crossings flow model_records noise plots results supply_records clean
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
@@ -75,16 +75,31 @@ model_records: deps seq cosim layout
 	for corner in typ slow fast; do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/records/model_runs/$$corner; done; true
 	python3 benches/model_records.py build/records/model_runs build/records/model doc/model_records.md
+	printf 'commit = %s\n' "$$(git describe --always --dirty --abbrev=7 --exclude='*')" > build/records/model/run.txt
+
+# VDD tones at typical and DC line regulation at each corner, outside CI for their length, into
+# doc/supply_records.md; signoff sim exits 1 when supply_ripple misses its row, so its status is not used and
+# the generator fails on any run without its figures
+SUPPLY_RECORDS = build/records/supply
+supply_records: deps seq layout
+	signoff sim $(CONFIG) supply_ripple supply_tones --corner typ -j 2 --out $(SUPPLY_RECORDS)/tones; true
+	signoff sim $(CONFIG) line_regulation --corner typ,slow,fast -j 2 --out $(SUPPLY_RECORDS)/line; true
+	python3 doc/supply_records.py doc/supply_records.md $(SUPPLY_RECORDS)/tones/spec $(SUPPLY_RECORDS)/line/spec
 
 # the unchopped loop's VTEMP noise at typical, the datasheet's estimate
 noise: deps
 	signoff sim $(CONFIG) noise --corner typ
 
-# the datasheet's curves from a full run's folders, the model records and the flow
+# the datasheet's curves from a full run's folders, the model records and the flow; each curve names its run
+# from build/ci_run.txt, which .ci/run writes, or from the model records' run.txt
 SPEC ?= build/signoff/thermo/spec
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	python3 doc/plots.py $(SPEC) build/records/model build/flow doc
+	python3 doc/plots.py $(SPEC) build/records/model build/flow doc build/ci_run.txt
+
+# the results tables of README.md and DATASHEET.md from the reports of the .ci/run in build/ (doc/results.py)
+results:
+	python3 doc/results.py build
 
 # seq through the kit's stock OpenROAD flow, into build/flow
 flow:

@@ -38,7 +38,7 @@ XWPD PD_H VSS cparasitic c=60f
 .subckt thermo_top VDD DVDD VSS CLK PD T0 T1 T2 T3 T4 VBG VTEMP READY
 XANALOG VDD DVDD VSS CLK_G SU_EN PD T0 T1 T2 T3 T4 VBG VTEMP thermo_analog
 XDET VDD DVDD VSS PD VDD_OK downshift
-XSEQ CLK PD VDD_OK POWER_UP CLK_G SU_EN READY VDDL VSS seq
-XSW DVDD VSS PD VDDL CLK_G SU_EN READY POWER_UP logic_switch
+XSEQ CLK PD VDD_OK CLK_G SU_EN READY DVDD VDDL VSS seq
+XSW DVDD VSS PD VDDL CLK_G SU_EN READY logic_switch
 XWCLK CLK_G VSS cparasitic c=40f
 .ends thermo_top

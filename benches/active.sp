@@ -1,5 +1,6 @@
 current from VDD, awake and settled
 .include ../analog/thermo_top.spice
+.include supplies.inc
 .include awake_fixture.inc
 .include trim_static.inc
 .param vdd=3.3 dvdd=1.2 code=16

@@ -1,5 +1,3 @@
-.include supplies.inc
-
 * awake from the start, in the chopped state
 * The decks first hold the loop in each chopper phase with the start-up bypass closed (awake_start.inc), and
 * start the transient with the filter, the amplifier output and its Miller node at the mean of the two

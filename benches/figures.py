@@ -25,6 +25,13 @@ RIPPLE_DRIFT = 0.5e-3
 OFFSET_DRIFT = 10e-6
 CURRENT_DRIFT = 1e-6
 STEP_DRIFT = 0.01
+SUPPLY_DRIFT = 0.35e-3
+
+# the VDD movements that supply_moves.inc makes in the supply benches
+TONE_PP = 50e-3
+SUPPLY_STEP = 0.3
+VDD_MAX = 3.6
+STIMULUS_TOLERANCE = 0.1
 
 
 def nominal(temperature):
@@ -95,7 +102,7 @@ def rising_edges(time, value, level, after):
     return int(np.count_nonzero(time[crossings] > after))
 
 
-def whole(wake=5e-6):
+def whole(wake):
     data = waves("whole.txt", ["vtemp", "ready", "vbg", "o1", "ph1", "ivdd", "idvdd"])
     time = data["time"]
     logic = logic_known("whole_logic.txt", time[-1])
@@ -167,6 +174,133 @@ def ripple():
     show("ripple_mVpp", ripple_pp(time, data["vtemp"], PERIOD, stop=stop) * 1e3)
     show("vtemp_drift_mV", drift * 1e3)
     show("gate_uVpp", ripple_pp(time, data["gate"], PERIOD, stop=stop) * 1e6)
+
+
+def quiet_before(time, vdd, start, size):
+    """Raises unless VDD holds still before start, so the stimulus starts where the figures assume."""
+    before = vdd[time < start]
+    if before.size < 2:
+        raise MeasureError(f"no VDD record before {start * 1e6:.4g} us")
+    if np.ptp(before) > STIMULUS_TOLERANCE * size:
+        raise MeasureError(f"VDD moved {np.ptp(before) * 1e3:.3g} mV before {start * 1e6:.4g} us")
+
+
+def tone_figures(tone_start, name, suffix=""):
+    data = waves(f"{name}.txt", ["vtemp", "vbg", "gate", "vdd"])
+    time = data["time"]
+    stop = last_period_end(time[-1], AWAKE_FIRST_EDGE)
+
+    # the tone as it reaches the macro
+    quiet_before(time, data["vdd"], tone_start, TONE_PP)
+    tone = float(np.ptp(data["vdd"][time >= tone_start]))
+    if abs(tone - TONE_PP) > STIMULUS_TOLERANCE * TONE_PP:
+        raise MeasureError(f"VDD carries {tone * 1e3:.4g} mV pp, not {TONE_PP * 1e3:.3g} mV")
+
+    # period averages over the tone against the periods just before it
+    drift = checked_drift("VTEMP before the tone", time, data["vtemp"], SUPPLY_DRIFT, stop=tone_start)
+    deviations = {}
+    for signal in ("vtemp", "vbg"):
+        settled = settled_value(time, data[signal], PERIOD, stop=tone_start)
+        _, means = period_averages(time, data[signal], PERIOD, start=tone_start, stop=stop)
+        deviations[signal] = worst(means - settled)
+    _, gate = period_averages(time, data["gate"], PERIOD, start=tone_start, stop=stop)
+
+    show(f"vtemp_deviation{suffix}_mV", abs(deviations["vtemp"]) * 1e3)
+    show(f"vbg_deviation{suffix}_mV", abs(deviations["vbg"]) * 1e3)
+    show(f"gate_pp{suffix}_mV", float(np.ptp(gate)) * 1e3)
+    show(f"vdd_tone{suffix}_mVpp", tone * 1e3)
+    show(f"vtemp_drift{suffix}_mV", drift * 1e3)
+
+
+def supply_ripple(tone_start):
+    tone_figures(tone_start, "supply_ripple")
+
+
+def supply_tones(tone_start, tones):
+    for tone in tones:
+        tone_figures(tone_start, f"supply_ripple_{tone}", f"_{tone}")
+
+
+def supply_step(step_at, step_back):
+    data = waves("supply_step.txt", ["vtemp", "vdd"])
+    time = data["time"]
+    stop = last_period_end(time[-1], AWAKE_FIRST_EDGE)
+    if stop - step_back < CHOPPER_WINDOW:
+        raise MeasureError(f"the run ends {(stop - step_back) * 1e6:.4g} us after the return, under 100 us")
+
+    # the step as it reaches the macro, up where VDD stays within its range and down otherwise
+    expected = SUPPLY_STEP if setting("vdd") + SUPPLY_STEP <= VDD_MAX + 1e-6 else -SUPPLY_STEP
+    quiet_before(time, data["vdd"], step_at, SUPPLY_STEP)
+    before = settled_value(time, data["vdd"], PERIOD, periods=1, stop=step_at)
+    during = settled_value(time, data["vdd"], PERIOD, periods=1, stop=step_back)
+    step = during - before
+    if abs(step - expected) > STIMULUS_TOLERANCE * SUPPLY_STEP:
+        raise MeasureError(f"VDD stepped {step:.4g} V, not {expected:.3g} V")
+
+    # each step's window runs to the next movement or the end, against the value settled before the first
+    drift = checked_drift("VTEMP before the step", time, data["vtemp"], SUPPLY_DRIFT, stop=step_at)
+    settled = settled_value(time, data["vtemp"], PERIOD, stop=step_at)
+    show("step_V", step)
+    show("vtemp_peak_mV", worst(data["vtemp"][time >= step_at] - settled) * 1e3)
+    show("vtemp_drift_mV", drift * 1e3)
+    recoveries = []
+    for label, start, end in (("step", step_at, step_back), ("return", step_back, stop)):
+        try:
+            recovery = settling_time(time, data["vtemp"], PERIOD, start, SETTLE_TOLERANCE, final=settled, periods=1,
+                                     stop=end)
+        except MeasureError as error:
+            raise MeasureError(f"VTEMP after the {label}: {error}") from None
+        show(f"recovery_{label}_us", recovery * 1e6)
+        recoveries.append(recovery)
+    show("recovery_us", max(recoveries) * 1e6)
+
+
+def line_points(name="line_regulation.txt"):
+    """VDD with the chopped loop's VTEMP and VBG, the mean of the two held phases, from line_regulation.sp."""
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+    try:
+        rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path.name}: {error.strerror}") from error
+    points = {}
+    for number, row in enumerate(rows, start=1):
+        # the first column is the operating point's scale, which names no sweep
+        if len(row) != 5:
+            raise MeasureError(f"{path.name}, line {number}: {len(row)} columns, need 5")
+        try:
+            supply, phase, vtemp, vbg = (float(token) for token in row[1:])
+        except ValueError as error:
+            raise MeasureError(f"{path.name}, line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in (supply, phase, vtemp, vbg)) or phase not in (0.0, 1.0):
+            raise MeasureError(f"{path.name}, line {number}: {' '.join(row[1:])} is not a held point")
+        key = (round(supply, 6), int(phase))
+        if key in points:
+            raise MeasureError(f"{path.name}, line {number}: {supply:g} V in phase {int(phase)} twice")
+        points[key] = (vtemp, vbg)
+    supplies = sorted({supply for supply, _ in points})
+    missing = [f"{supply:g} V in phase {phase}" for supply in supplies for phase in (0, 1)
+               if (supply, phase) not in points]
+    if missing or len(supplies) < 2:
+        raise MeasureError(f"{path.name}: missing {', '.join(missing) or 'a second supply'}")
+    vtemp = np.array([(points[(supply, 0)][0] + points[(supply, 1)][0]) / 2 for supply in supplies])
+    vbg = np.array([(points[(supply, 0)][1] + points[(supply, 1)][1]) / 2 for supply in supplies])
+    return np.array(supplies), vtemp, vbg
+
+
+def line_regulation():
+    supplies, vtemp, vbg = line_points()
+    if supplies[0] > 2.7 + 1e-6 or supplies[-1] < VDD_MAX - 1e-6:
+        raise MeasureError(f"the sweep spans {supplies[0]:g} to {supplies[-1]:g} V, not 2.7 to 3.6 V")
+    vtemp_slope, _, _ = slope_fit(supplies, vtemp)
+    vbg_slope, _, _ = slope_fit(supplies, vbg)
+    show("line_vtemp_mV_per_V", vtemp_slope * 1e3)
+    show("line_vtemp_span_mV", float(np.ptp(vtemp)) * 1e3)
+    show("line_vbg_mV_per_V", vbg_slope * 1e3)
+    show("line_vbg_span_mV", float(np.ptp(vbg)) * 1e3)
+    for supply, value in zip(supplies, vtemp):
+        print(f"vtemp_at_{round(supply * 1000)}mV = {value:.9g}")
+    for supply, value in zip(supplies, vbg):
+        print(f"vbg_at_{round(supply * 1000)}mV = {value:.9g}")
 
 
 def active():
@@ -291,11 +425,20 @@ def startup(cases, begin=5e-6):
 if __name__ == "__main__":
     try:
         command, *arguments = sys.argv[1:]
-        figures = {"whole": whole, "tempco": tempco, "ripple": ripple, "active": active, "pd": powerdown}
+        figures = {"tempco": tempco, "ripple": ripple, "active": active, "pd": powerdown,
+                   "line_regulation": line_regulation}
         if command in figures:
             figures[command]()
+        elif command == "whole":
+            whole(float(arguments[0]))
         elif command == "offset":
             offset(float(arguments[0]))
+        elif command == "supply_ripple":
+            supply_ripple(float(arguments[0]))
+        elif command == "supply_tones":
+            supply_tones(float(arguments[0]), arguments[1].split(","))
+        elif command == "supply_step":
+            supply_step(float(arguments[0]), float(arguments[1]))
         elif command == "loopstep":
             loopstep(float(arguments[0]))
         elif command == "startup":

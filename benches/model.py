@@ -100,17 +100,6 @@ def settling_constant(folder):
     return settled, settled / math.log(final / SETTLE_TOLERANCE), drift
 
 
-def power_up_delay(folder, dvdd):
-    data = read_waves(folder / "model_timer.txt", ["power_up", "pd"])
-    released = data["pd"] < dvdd / 2
-    aged = released & (data["power_up"] > dvdd / 2)
-    if released[0] or not released[-1] or not aged[-1]:
-        raise MeasureError("POWER_UP does not rise after PD falls inside the timer run")
-    if aged[np.argmax(released)]:
-        raise MeasureError("POWER_UP is already high as PD falls")
-    return float(data["time"][np.argmax(aged)] - data["time"][np.argmax(released)])
-
-
 def loop_offset(folder):
     """VB - VA of the running chopped loop, averaged over its last whole periods, run in its own folder."""
     run = folder / "offset"
@@ -129,7 +118,7 @@ def extract(folder):
     """Run the block decks in folder and write the model's parameter package there."""
     vdd, dvdd = float(setting("VDD")), float(setting("DVDD"))
     # one ngspice run at a time, because signoff counts the bench as one worker
-    for deck in ("model_blocks", "model_wake", "model_timer"):
+    for deck in ("model_blocks", "model_wake"):
         run_until_complete(folder, deck, lambda: deck_lines(HERE / f"{deck}.sp"))
     offset, offset_drift = loop_offset(folder)
 
@@ -146,7 +135,6 @@ def extract(folder):
         "VBG_27": vbg[0], "VBG_SLOPE": vbg[1], "VBG_CURVATURE": vbg[2],
         "GAIN": gain, "STAGE_OFFSET": stage_offset, "HEADROOM": headroom(folder, vdd),
         "SETTLING_TIME_NS": constant * 1e9, "VDD_TRIP": detector_trip(folder, dvdd),
-        "POWER_UP_DELAY_NS": power_up_delay(folder, dvdd) * 1e9,
     }
     lines = ["package thermo_parameters;"]
     lines += [f"    localparam real {name} = {value:.12g};" for name, value in parameters.items()]

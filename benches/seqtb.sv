@@ -28,8 +28,11 @@ module seqtb;
     // reference model
     int n_su;
     int n_ready;
-    int n_power_up;
+    int n_ready_late;
+    int n_late;
     int count_length;
+    int absent_edges;
+    logic late;
     logic supply_ok;
     logic reset;
     bit reset_seen;
@@ -46,7 +49,8 @@ module seqtb;
     initial begin
         n_su = dut.sequencer.N_SU;
         n_ready = dut.sequencer.N_READY;
-        n_power_up = dut.sequencer.N_POWER_UP;
+        n_ready_late = dut.sequencer.N_READY_LATE;
+        n_late = dut.sequencer.N_LATE;
     end
 
     always @(reset)
@@ -58,15 +62,42 @@ module seqtb;
             unsettled_at = $realtime;
         end
 
+    // The flag starts unknown, is cleared by PD and is set by n_late rising edges of CLK in one stretch of PD low
+    // and VDD below the trip.
+    initial late = 1'bx;
+
+    always @(PD or supply_ok) begin
+        if (PD === 1'b1)
+            late = 1'b0;
+        else if (PD !== 1'b0)
+            late = 1'bx;
+        if (PD !== 1'b0 || supply_ok !== 1'b0)
+            absent_edges = 0;
+    end
+
+    always @(posedge CLK)
+        if (PD === 1'b0 && supply_ok === 1'b0) begin
+            absent_edges++;
+            if (absent_edges >= n_late)
+                late = 1'b1;
+        end
+
     always @(posedge dut.clock_gated) begin
         if (PD === 1'b1)
             fail("CLK_G rose while PD is high");
         if (!reset)
             edges++;
-        // the second edge after the release reads the power-up timer for the length of the count
-        if (!reset && edges == 2)
-            count_length = dut.power_up === 1'b1 ? n_power_up : n_ready;
+        // the second edge after the release reads the flag for the length of the count
+        if (!reset && edges == 2) begin
+            if (late === 1'bx)
+                fail("the count's length was read while the flag is unknown");
+            count_length = late === 1'b1 ? n_ready_late : n_ready;
+        end
     end
+
+    always @(posedge dut.sequencer.measure.measure_clock)
+        if (PD !== 1'b0 || supply_ok !== 1'b0)
+            fail($sformatf("the measure's clock rose with PD=%b and VDD at %.3f V", PD, VDD));
 
     function automatic void fail(string message);
         failures++;
@@ -95,6 +126,9 @@ module seqtb;
             fail($sformatf("SU_EN=%b, expected %b after %0d edges of CLK_G", dut.start_window, expected_su, edges));
         if (READY !== expected_ready)
             fail($sformatf("READY=%b, expected %b after %0d edges of CLK_G", READY, expected_ready, edges));
+        if (late !== 1'bx && dut.sequencer.late !== late)
+            fail($sformatf("late=%b, expected %b after %0d edges without VDD", dut.sequencer.late, late,
+                           absent_edges));
         if (reset && (VTEMP != 0.0 || VBG != 0.0))
             fail($sformatf("VTEMP=%g V and VBG=%g V while powered down or without VDD", VTEMP, VBG));
     endfunction
@@ -149,7 +183,7 @@ module seqtb;
             #100 PD = 1'b0;
             periods(5);
             ramp_supply(SUPPLY);
-            periods(n_power_up + 10);
+            periods(n_ready_late + 10);
             if (wakes != 1)
                 fail($sformatf("%0d wakes after the VDD ramp, expected 1", wakes));
         end else begin
@@ -173,15 +207,16 @@ module seqtb;
             PD = 1'b0;
             periods(n_ready + 10);
 
-            // VDD drops below the detector after READY and inside the start-up window
+            // VDD drops below the detector after READY for long enough to set the flag, then inside the start-up
+            // window, where the flag keeps the count long
             VDD = 0.9 * thermo_parameters::VDD_TRIP;
-            periods(3);
+            periods(n_late + 2);
             VDD = SUPPLY;
             periods(7);
             VDD = 0.9 * thermo_parameters::VDD_TRIP;
             periods(1);
             VDD = SUPPLY;
-            periods(n_power_up + 10);
+            periods(n_ready_late + 10);
             if (wakes != 3)
                 fail($sformatf("%0d wakes, expected 3", wakes));
         end

@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -11,23 +12,29 @@ sys.path.insert(0, str(ROOT / "benches"))
 from attempt import SimulationError, cosim_include, deck_lines, report, run_until_complete, setting, with_cosim
 from meas import MeasureError
 
-# name, deck case, VDD ramp time, stop time
+# name, deck case, VDD ramp time, stop time, further parameters
 # The PD case is the whole bench's stimulus, so it ends once the core has reached its operating point, about
 # 140 us after PD falls at slow, and held it four periods; the others run until READY and eight settled
-# periods after it. With PD low from the start the power-up timer has run out before VDD_OK rises, so the VDD
-# cases wait for the long count and DVDD last for the short one.
+# periods after it. With PD low from the start, VDD_OK stays low for more than four clock periods in the 1 ms
+# VDD cases, which wait for the 72-period count; the 10 us VDD ramp and DVDD last release within three
+# periods and take the short count. The power sequences release PD 700 us into a 1 ms VDD ramp, ramp both
+# supplies together, or ramp VDD with DVDD at its low end, where the VDD detector trips earliest.
 CASES = (
-    ("pd", 1, 10e-6, 200e-6),
-    ("vdd_fast", 2, 10e-6, 530e-6),
-    ("vdd_slow", 2, 1e-3, None),
-    ("dvdd_last", 3, 10e-6, 360e-6),
-    ("low_current", 4, 10e-6, 205e-6),
+    ("pd", 1, 10e-6, 200e-6, {}),
+    ("vdd_fast", 2, 10e-6, 360e-6, {}),
+    ("vdd_slow", 2, 1e-3, None, {}),
+    ("dvdd_last", 3, 10e-6, 360e-6, {}),
+    ("low_current", 4, 10e-6, 205e-6, {}),
+    ("pd_in_ramp", 5, 1e-3, None, {"tpd": 705e-6}),
+    ("together", 6, 1e-3, None, {}),
+    ("dvdd_low", 2, 1e-3, None, {"dvdd": 1.08}),
 )
-# The 1 ms ramp stops 560 us after VDD passes 2.3 V and at least 100 us after VDD has reached its final
-# value. At fast VDD_OK rises only near 2.5 V, about 50 us after VDD passes 2.3 V.
+# The 1 ms ramps stop 640 us after VDD passes DVDD + 1.2 V, at or above the detector's trip at every corner
+# (2.08 V at DVDD 1.08 V, 2.49 V at 1.32 V), which leaves the 72-period count after it, and at least 100 us
+# after VDD has reached its final value.
 RAMP_START = 5e-6
-VDD_PRESENT = 2.3
-AFTER_PRESENT = 560e-6
+TRIP_ABOVE_DVDD = 1.2
+AFTER_PRESENT = 640e-6
 AFTER_RAMP = 100e-6
 TRAN = "tran 0.2u 900u"
 LOW_CURRENT = 0.5e-6
@@ -68,12 +75,16 @@ def hold_lines(gate):
     ]
 
 
-def run_case(folder, cosim, name, case, ramp, stop, extra):
+def run_case(folder, cosim, name, case, ramp, stop, parameters, extra):
     here = folder / name
     here.mkdir(exist_ok=True)
+    settings = " ".join(f"{key}={value:g}" for key, value in parameters.items() if key != "dvdd")
 
     def deck():
-        lines = deck_lines(ROOT / "benches" / "startup.sp", f"case={case} tramp={ramp:g}")
+        lines = deck_lines(ROOT / "benches" / "startup.sp", f"case={case} tramp={ramp:g} {settings}".rstrip())
+        if "dvdd" in parameters:
+            lines = [re.sub(r"\bdvdd=\S+", f"dvdd={parameters['dvdd']:g}", line) if line.startswith(".param vdd=")
+                     else line for line in lines]
         lines = with_cosim(lines, cosim)
         if sum(line.strip() == TRAN for line in lines) != 1:
             raise SimulationError(f"benches/startup.sp no longer has the line '{TRAN}'")
@@ -87,15 +98,17 @@ def run_case(folder, cosim, name, case, ramp, stop, extra):
 
 
 def main():
-    names = sys.argv[1:] or [name for name, *_ in CASES]
+    names = sys.argv[1:] or [name for name, *_ in CASES[:5]]
     unknown = sorted(set(names) - {name for name, *_ in CASES})
     if unknown:
         sys.exit(f"startup: no case named {', '.join(unknown)}")
     cases = [case for case in CASES if case[0] in names]
     vdd = float(setting("VDD"))
-    cases = [(name, case, ramp, stop or max(RAMP_START + ramp * VDD_PRESENT / vdd + AFTER_PRESENT,
-                                            RAMP_START + ramp + AFTER_RAMP))
-             for name, case, ramp, stop in cases]
+    dvdd = float(setting("DVDD"))
+    cases = [(name, case, ramp,
+              stop or max(RAMP_START + ramp * (parameters.get("dvdd", dvdd) + TRIP_ABOVE_DVDD) / vdd + AFTER_PRESENT,
+                          RAMP_START + ramp + AFTER_RAMP), parameters)
+             for name, case, ramp, stop, parameters in cases]
     folder = Path(setting("DIR"))
     try:
         cosim = cosim_include(folder, "../")
@@ -112,9 +125,10 @@ def main():
         extra["low_current"] = hold_lines(gate)
 
     # one case at a time, each in its own folder and ngspice process
-    for name, case, ramp, stop in cases:
+    for name, case, ramp, stop, parameters in cases:
         try:
-            print(f"attempts_{name} = {run_case(folder, cosim, name, case, ramp, stop, extra.get(name, []))}")
+            attempt = run_case(folder, cosim, name, case, ramp, stop, parameters, extra.get(name, []))
+            print(f"attempts_{name} = {attempt}")
         except SimulationError as error:
             sys.exit(f"startup: {name}: {error}")
 

@@ -52,10 +52,12 @@ def trim_sources(schedule, dvdd):
 def simulate(name, temperature, schedule, stop, taps=False):
     folder = Path(environment("DIR"))
     dvdd = float(environment("DVDD"))
+    vectors = " ".join(["v(vtemp)", *(f"v(xdut.xtrim.{tap})" for tap in TAPS if taps)])
     deck = [f"trim search {name}",
             f".include {environment('HEADER')}",
             f".include {environment('NETLIST')}",
             f".include {ROOT}/analog/thermo_top.spice",
+            f".include {ROOT}/benches/supplies.inc",
             f".include {ROOT}/benches/awake_fixture.inc",
             f".param vdd={environment('VDD')} dvdd={dvdd}",
             LOOSE,
@@ -64,10 +66,10 @@ def simulate(name, temperature, schedule, stop, taps=False):
             "optran 1 1 1 100n 300u 0",
             f"set temp = {temperature:g}",
             f".include {ROOT}/benches/awake_start.inc",
-            "save v(vtemp)" + "".join(f" v(xdut.xtrim.{tap})" for tap in TAPS if taps),
+            f"save {vectors}",
             f"tran 0.2u {stop:.9g}",
             "rusage all",
-            f"wrdata {name}.txt v(vtemp)" + "".join(f" v(xdut.xtrim.{tap})" for tap in TAPS if taps),
+            f"wrdata {name}.txt {vectors}",
             ".endc",
             ".end"]
     run_until_complete(folder, name, lambda: deck)

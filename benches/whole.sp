@@ -3,7 +3,10 @@ whole macro woken from power-down at code 16
 .include seq_cosim.inc
 .include fixture.inc
 .include trim_static.inc
-.param vdd=3.3 dvdd=1.2 code=16 twake=5u
+.param vdd=3.3 dvdd=1.2 code=16 twake=3.5u
+
+* PD falls 2.5 us after a CLK edge, so VDD_OK rises just before the next one. That is the wake's earliest
+* phase against CLK: the window closes soonest after PD, the worst case for both the window and READY.
 
 * the first attempts run at a reltol of 1e-3 (benches/attempt.py, doc/run_times.md)
 .options reltol=1e-3

@@ -62,7 +62,8 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Sequencer leakage with decaps breaks the power-down row.
      - binding row
      - Fill cells only, one clock gate at the pin. The flops still leaked 360 nA at fast in simulation, so the
-       sequencer's supply is switched off under PD by ``logic_switch``. The flow (``flow.md``) fills with
+       sequencer's supply is switched off under PD by ``logic_switch``, all but the measure of VDD's absence
+       (R27), which stays on DVDD and leaks about 112 nA at fast. The flow (``flow.md``) fills with
        sg13g2_fill_1 and _2 only, at 74 % utilisation.
      - ``pd`` at fast, on the Yosys kit-cell netlist. The routed netlist's clock and port buffers are not in
        it; their leakage would pass through ``logic_switch``, which is off under PD, but that was not
@@ -200,6 +201,63 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
        ``wake_core_in_window``), and READY within 300 us with 20 us of margin (``wake_ready_time``,
        ``wake_ready_margin``). In CI VBG passed 1.0 V 51 to 105 us after PD fell, 19 us or more before the
        window closed, and READY rose at 284 us, 32 us (slow) or more after VTEMP had settled.
+   * - R27
+     - Slow, a 1 ms VDD ramp to 2.7 V with PD held high until 700 us: the power-up timer ran on the switched
+       logic supply, which PD empties, so the short count was taken and READY rose 88 us before VTEMP had
+       settled. With both supplies ramping together over 1 ms and PD low, 112 us before.
+     - breaks function
+     - The timer is gone. The sequencer counts CLK edges while PD is low and VDD_OK low, on DVDD so that PD
+       resets it, and after four of them counts 72 periods instead of 33 (``sequencer.md``). That measure
+       stays powered under PD and raises the power-down current at fast from 11.6 to 133 nA. PD falling
+       after the detector has tripped while VDD still ramps still takes the short count; the datasheet
+       excludes that sequence until R30 is repaired.
+     - Project rows ``sequence_pd_in_ramp`` and ``sequence_together`` (slow), READY margin at least 20 us:
+       224 and 200 us by ``signoff sim`` on the extracted core.
+   * - R28
+     - Fast, DVDD 1.08 V, a 1 ms VDD ramp to 3.6 V with PD low: the VDD detector trips about 1 V above
+       DVDD, earliest at DVDD's low end, and READY rose 104 us before VTEMP had settled.
+     - breaks function at an allowed crossing
+     - As R27: the long count of 72 periods is sized from the earliest trip (2.08 V at DVDD 1.08 V, 578 us
+       into a 1 ms ramp to 3.6 V) with VTEMP settling 120 us after the ramp ends and 20 us of margin.
+     - Project row ``sequence_dvdd_low`` (fast), READY margin at least 20 us: 72 us by ``signoff sim`` on the
+       extracted core.
+   * - R29
+     - Slow, PD falling 1.5 us earlier in the clock period: VDD_OK rises just before a CLK edge, the window
+       closes 117.5 us after PD, the core passes VBG 1.0 V 20.1 us after it and READY comes 8.0 us after
+       VTEMP has settled.
+     - breaks two project rows
+     - Open. ``whole`` now wakes at that phase at every corner (PD at 3.5 us). A window of 15 periods
+       (``signoff sim signoff/thermo.toml whole --corner slow`` on a scratch netlist) kept the core inside
+       it by 8.6 us but left READY 0.0 us after VTEMP at this phase and 16 us after it at the later one, and
+       a longer count would put READY past 300 us, so the window stays 12 periods. The core has to arrive
+       sooner at slow.
+     - ``whole`` at every corner; ``wake_core_in_window`` and ``wake_ready_margin`` in ``signoff/pending``.
+   * - R30
+     - While VDD moves, VBG stands about 70 mV high and VTEMP about 0.54 V high (a 1 ms ramp), and 50 mV pp
+       of 10 kHz ripple moves VTEMP by about +-13.5 C. The failure note gave headroom as the cause.
+     - breaks function
+     - Open. The cause is the Miller capacitor between an output that follows VDD and a Miller node held
+       above VSS (``failure_supply_rejection.md``, which corrects ``failure_slow_ramp_ready.md``). Three
+       attempts with the Miller node referred to VDD are recorded there: each loses the damping that the
+       amplifier's core-derived bias gave the loop.
+     - Project rows ``supply_ripple`` and ``line_step_recovery`` at every corner, in ``signoff/pending``.
+   * - R31
+     - ``trim_seeds.md``: after trim at -40 C the mean error is +0.97, +1.22 and +0.76 C at typ, slow and
+       fast, so mean + 3 sigma reaches 3.14 and 3.49 C at typ and slow. The sigma budget gives sigma only.
+     - temp_error over parts
+     - Open, for the curvature correction.
+     - ``make trim_seeds``; ``trim_seeds`` in ``signoff/pending``.
+   * - R32
+     - ``trim_seeds.md``: the largest steps run from 0.772 to 0.793 C against a window of 0.774 to 0.800 C,
+       and the five span misses are the seeds of highest sensitivity.
+     - trim_seeds missed for want of centring
+     - Open, for the curvature correction, which moves the sensitivity.
+     - ``make trim_seeds``.
+   * - R33
+     - README and DATASHEET mixed figures from two CI runs, one on the earlier core.
+     - misleading figures
+     - Both results tables are written by ``doc/results.py`` from one CI report, which they name.
+     - ``make results`` after ``.ci/run``; ``tests/test_results.py``.
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function

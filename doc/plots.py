@@ -10,9 +10,11 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from meas import MeasureError, read_waves
 from meas.waves import read_text
+from results import ResultsError, read_commit
 
 CORNERS = ("typ", "slow", "fast")
 GRID_TEMPERATURES = tuple(range(-40, 90, 5))
@@ -28,6 +30,8 @@ OFFSET_LIMIT_MV = 0.3
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 LARGEST_PNG = 60_000
+CAPTION_SIZE = 7
+CAPTION_ROOM = 0.05
 
 
 class PlotError(Exception):
@@ -107,6 +111,12 @@ def pd_falls():
     return float(found[0]) * 1e-6
 
 
+def finish(figure, caption):
+    """A caption line at the foot of the figure names the run that made its curves."""
+    figure.tight_layout(rect=(0, CAPTION_ROOM, 1, 1))
+    figure.text(0.01, 0.01, caption, fontsize=CAPTION_SIZE, color="0.3", ha="left", va="bottom")
+
+
 def save(figure, path):
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
@@ -115,7 +125,7 @@ def save(figure, path):
         raise PlotError(f"{path}: {size} bytes, more than {LARGEST_PNG}")
 
 
-def plot_temperature(models, transistors, path):
+def plot_temperature(models, transistors, caption, path):
     figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     for corner in CORNERS:
         temperatures = sorted(temperature for temperature, code in models[corner] if code == MID_CODE)
@@ -129,11 +139,11 @@ def plot_temperature(models, transistors, path):
     axis.set_title(f"VTEMP against temperature, code {MID_CODE}")
     axis.grid(alpha=0.3)
     axis.legend()
-    figure.tight_layout()
+    finish(figure, caption)
     save(figure, path)
 
 
-def plot_trim(models, path):
+def plot_trim(models, caption, path):
     figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     for corner in CORNERS:
         axis.plot(CODES, [models[corner][(float(TRIM_TEMPERATURE), code)] for code in CODES], "o-", markersize=3, label=corner)
@@ -143,11 +153,11 @@ def plot_trim(models, path):
     axis.set_xticks(range(0, 32, 4))
     axis.grid(alpha=0.3)
     axis.legend()
-    figure.tight_layout()
+    finish(figure, caption)
     save(figure, path)
 
 
-def plot_wake(time, waves, falls, path):
+def plot_wake(time, waves, falls, caption, path):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE, dpi=DPI, gridspec_kw={"height_ratios": [3, 1]})
     microseconds = time * 1e6
     upper.plot(microseconds, waves["vtemp"], linewidth=1, label="VTEMP")
@@ -163,11 +173,11 @@ def plot_wake(time, waves, falls, path):
     lower.set_xlabel("Time (µs)")
     lower.set_xlim(0, microseconds[-1])
     upper.set_title(f"Wake from power-down, typ, code {MID_CODE}")
-    figure.tight_layout()
+    finish(figure, caption)
     save(figure, path)
 
 
-def plot_offset(offsets, path):
+def plot_offset(offsets, caption, path):
     figure, axis = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     mean, sigma = float(np.mean(offsets)), float(np.std(offsets, ddof=1))
     axis.hist(offsets, bins="auto", color="C0", edgecolor="k", linewidth=0.5)
@@ -182,7 +192,7 @@ def plot_offset(offsets, path):
     axis.set_title(f"Loop offset, slow, {len(offsets)} seeds: mean {mean:.3f} mV, σ {sigma:.3f} mV")
     axis.legend(loc="upper right")
     axis.grid(alpha=0.3, axis="y")
-    figure.tight_layout()
+    finish(figure, caption)
     save(figure, path)
 
 
@@ -202,11 +212,17 @@ def plot_layout(image, path):
 
 
 def main(arguments):
-    if len(arguments) != 4:
-        raise PlotError("usage: python3 doc/plots.py SPEC MODEL FLOW OUT")
-    spec, model, flow, out = (Path(argument) for argument in arguments)
+    if len(arguments) != 5:
+        raise PlotError("usage: python3 doc/plots.py SPEC MODEL FLOW OUT RUN, RUN being the .ci/run's build/ci_run.txt")
+    spec, model, flow, out, run = (Path(argument) for argument in arguments)
 
     # Every input is read before the first plot is drawn, so a bad file leaves no new plot behind.
+    # runs named on the curves
+    commit = read_commit(run)
+    model_commit = read_commit(model / "run.txt")
+    model_caption = f"bench model, make model_records on {model_commit}: the real-number model"
+    ci_caption = f".ci/run of {commit}, core extracted"
+
     # model tables
     model_paths = {corner: model / f"{corner}.csv" for corner in CORNERS}
     models = {corner: read_model(path) for corner, path in model_paths.items()}
@@ -233,13 +249,14 @@ def main(arguments):
     # plots
     out.mkdir(parents=True, exist_ok=True)
     temperature_inputs = [*model_paths.values()] + ([transistor_path] if transistors is not None else [])
-    plot_temperature(models, transistors, out / "curve_vtemp_temperature.png")
+    transistor_words = ", transistors at typ from the same records" if transistors is not None else ""
+    plot_temperature(models, transistors, model_caption + transistor_words, out / "curve_vtemp_temperature.png")
     print(f"curve_vtemp_temperature.png: {', '.join(map(str, temperature_inputs))}")
-    plot_trim(models, out / "curve_trim.png")
+    plot_trim(models, model_caption, out / "curve_trim.png")
     print(f"curve_trim.png: {', '.join(map(str, model_paths.values()))}")
-    plot_wake(time, waves, falls, out / "curve_wake.png")
+    plot_wake(time, waves, falls, f"bench whole at typ, {ci_caption}", out / "curve_wake.png")
     print(f"curve_wake.png: {whole_path}")
-    plot_offset(offsets, out / "curve_offset_histogram.png")
+    plot_offset(offsets, f"bench offset at slow, {SAMPLES} seeds, {ci_caption}", out / "curve_offset_histogram.png")
     print(f"curve_offset_histogram.png: {sample_folder}/slow_sample_{{1..{SAMPLES}}}/command.log")
     plot_layout(image, out / "layout_seq.png")
     print(f"layout_seq.png: {picture}")
@@ -248,5 +265,5 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (PlotError, MeasureError) as error:
+    except (PlotError, MeasureError, ResultsError) as error:
         sys.exit(f"plots: {error}")

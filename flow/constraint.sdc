@@ -9,11 +9,11 @@ set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max 2.0 [get_ports {SU_EN READY}]
 set_output_delay -clock clk -min 0.0 [get_ports {SU_EN READY}]
 
-# PD, VDD_OK and POWER_UP are asynchronous to CLK: a bound on their paths and no hold check, because the
-# clock gate, the reset synchroniser and the register of the count's length take them in.
-set_input_delay -clock clk 0.0 [get_ports {PD VDD_OK POWER_UP}]
-set_max_delay 10.0 -ignore_clock_latency -from [get_ports {PD VDD_OK POWER_UP}]
-set_false_path -hold -from [get_ports {PD VDD_OK POWER_UP}]
+# PD and VDD_OK are asynchronous to CLK: a bound on their paths and no hold check, because the two clock
+# gates, the reset synchroniser and the measure's resets take them in.
+set_input_delay -clock clk 0.0 [get_ports {PD VDD_OK}]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {PD VDD_OK}]
+set_false_path -hold -from [get_ports {PD VDD_OK}]
 
 # derates
 set_timing_derate -early 0.95

@@ -14,7 +14,6 @@ module thermo_model
 );
 
     logic vdd_ok;
-    logic power_up;
     logic awake;
     logic was_awake;
     logic clock_gated;
@@ -29,20 +28,17 @@ module thermo_model
     real  decay;
     realtime last_update;
 
-    // supply detector, power-up timer and sequencer
-    // The timer's rise is delayed and its fall is not, so a PD pulse shorter than the delay clears it.
+    // supply detector and sequencer
     assign vdd_ok = VDD >= VDD_TRIP;
     assign awake = !PD && vdd_ok;
-    assign #(POWER_UP_DELAY_NS, 0) power_up = PD === 1'b0;
 
     seq sequencer (
-        .CLK     (CLK),
-        .PD      (PD),
-        .VDD_OK  (vdd_ok),
-        .POWER_UP(power_up),
-        .CLK_G   (clock_gated),
-        .SU_EN   (start_window),
-        .READY   (READY)
+        .CLK   (CLK),
+        .PD    (PD),
+        .VDD_OK(vdd_ok),
+        .CLK_G (clock_gated),
+        .SU_EN (start_window),
+        .READY (READY)
     );
 
     // core at the running loop's operating point

@@ -8,8 +8,11 @@ if {[info exists ::env(SEQ_BUILD)]} {
 file mkdir $build
 
 # read
+# The measure keeps its own module, because the SPICE netlist puts it on the unswitched supply.
 read_liberty -lib $lib
-read_slang rtl/seq.sv --top seq
+read_slang rtl/seq.sv --top seq --keep-hierarchy
+yosys rename {seq_measure$seq.measure} seq_measure
+yosys chtype -map {seq_measure$seq.measure} seq_measure seq
 
 # map
 synth -top seq -flatten

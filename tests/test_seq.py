@@ -10,12 +10,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES_DIR = ROOT / "tests" / "cases"
-CASES = ["reset", "wake", "pd_pulse", "vdd_ramp", "vdd_drop", "power_up"]
-N_READY = 33
-N_POWER_UP = 50
+CASES = ["reset", "wake", "pd_pulse", "vdd_ramp", "pd_in_ramp", "vdd_drop"]
+COUNTS = (33, 72, 4)
 # the counts after which READY rises in each case, where not only the short one
-COUNTS_SEEN = {"vdd_ramp": ("power_up",), "vdd_drop": ("power_up",), "power_up": ("power_up", "ready")}
-FLOP_LIMIT = 11
+COUNTS_SEEN = {"pd_pulse": ("late", "ready"), "vdd_ramp": ("late",), "pd_in_ramp": ("late",),
+               "vdd_drop": ("ready", "late")}
+FLOP_LIMIT = 16
 
 
 def tool(name):
@@ -44,9 +44,10 @@ def simulate(case, design, work, gate_level=False, counts=None):
     command = [tool("iverilog"), "-g2012", "-gno-specify", "-o", str(binary), "-s", f"seq_{case}"]
     if gate_level:
         command.append("-DGATE_LEVEL")
-    n_ready, n_power_up = counts or (N_READY, N_POWER_UP)
+    n_ready, n_ready_late, n_late = counts or COUNTS
     if counts is not None:
-        command += [f"-Pseq_{case}.N_READY={n_ready}", f"-Pseq_{case}.N_POWER_UP={n_power_up}"]
+        command += [f"-Pseq_{case}.N_READY={n_ready}", f"-Pseq_{case}.N_READY_LATE={n_ready_late}",
+                    f"-Pseq_{case}.N_LATE={n_late}"]
     command += [str(CASES_DIR / "seq_harness.sv"), str(CASES_DIR / f"seq_{case}.sv"), *map(str, design)]
     command += [str(path) for path in kit_models()]
     compiled = subprocess.run(command, capture_output=True, text=True, timeout=120)
@@ -64,7 +65,7 @@ def simulate(case, design, work, gate_level=False, counts=None):
 
     # every case ends awake, so READY must have risen at least once, after the count its release asks for
     for kind in COUNTS_SEEN.get(case, ("ready",)):
-        count = n_power_up if kind == "power_up" else n_ready
+        count = n_ready_late if kind == "late" else n_ready
         assert f"READY rises at clock {count + 2} after release" in output, \
             f"seq_{case}: READY never rose after the {kind} count:\n{output}"
     return output
@@ -87,9 +88,9 @@ def test_rtl(case, tmp_path):
     simulate(case, [ROOT / "rtl" / "seq.sv"], tmp_path)
 
 
-@pytest.mark.parametrize("counts", [(20, 20), (20, 40), (40, 64)])
+@pytest.mark.parametrize("counts", [(20, 20, 4), (20, 40, 2), (40, 64, 7)])
 def test_rtl_other_counts(counts, tmp_path):
-    for case in ("wake", "pd_pulse", "vdd_ramp", "power_up"):
+    for case in ("wake", "pd_pulse", "vdd_ramp", "pd_in_ramp", "vdd_drop"):
         simulate(case, [ROOT / "rtl" / "seq.sv"], tmp_path, counts=counts)
 
 
@@ -99,23 +100,39 @@ def test_netlist(case, synthesis, tmp_path):
 
 
 def test_netlist_structure(synthesis):
-    module = json.loads((synthesis / "seq.json").read_text())["modules"]["seq"]
-    clock = module["ports"]["CLK"]["bits"][0]
-    gated = module["ports"]["CLK_G"]["bits"][0]
-    cells = module["cells"].values()
+    modules = json.loads((synthesis / "seq.json").read_text())["modules"]
+    top, measure = modules["seq"], modules["seq_measure"]
+    clock = top["ports"]["CLK"]["bits"][0]
+    gated = top["ports"]["CLK_G"]["bits"][0]
+    cells = list(top["cells"].values())
 
     gates = [cell for cell in cells if cell["type"] == "sg13g2_lgcp_1"]
-    assert len(gates) == 1, f"{len(gates)} clock gates"
+    instances = [cell for cell in cells if cell["type"] == "seq_measure"]
+    assert len(gates) == 1, f"{len(gates)} clock gates outside the measure"
+    assert len(instances) == 1, f"{len(instances)} measures"
     assert gates[0]["connections"]["CLK"] == [clock]
     assert gates[0]["connections"]["GCLK"] == [gated]
+    assert instances[0]["connections"]["CLK"] == [clock]
 
     loads = [cell for cell in cells if clock in sum(cell["connections"].values(), [])]
-    assert loads == gates, "CLK reaches a cell other than the clock gate"
+    assert loads == gates + instances or loads == instances + gates, "CLK reaches a cell other than the two gates"
 
     flops = [cell for cell in cells if cell["type"].startswith("sg13g2_df")]
-    assert 0 < len(flops) <= FLOP_LIMIT, f"{len(flops)} flops"
     for flop in flops:
         assert flop["connections"]["CLK"] == [gated], f"{flop['type']} not clocked by CLK_G"
+
+    # the measure: one gate on CLK that clocks its N_LATE flops, and nothing else on CLK
+    inner_clock = measure["ports"]["CLK"]["bits"][0]
+    inner = list(measure["cells"].values())
+    inner_gates = [cell for cell in inner if cell["type"] == "sg13g2_lgcp_1"]
+    assert len(inner_gates) == 1, f"{len(inner_gates)} clock gates in the measure"
+    assert [cell for cell in inner if inner_clock in sum(cell["connections"].values(), [])] == inner_gates
+    measure_clock = inner_gates[0]["connections"]["GCLK"]
+    inner_flops = [cell for cell in inner if cell["type"].startswith("sg13g2_df")]
+    assert len(inner_flops) == COUNTS[2], f"{len(inner_flops)} flops in the measure, expected {COUNTS[2]}"
+    for flop in inner_flops:
+        assert flop["connections"]["CLK"] == measure_clock, f"{flop['type']} not clocked by the measure's gate"
+    assert 0 < len(flops) + len(inner_flops) <= FLOP_LIMIT, f"{len(flops) + len(inner_flops)} flops"
 
 
 def test_spice_is_current(synthesis, tmp_path):
@@ -138,10 +155,19 @@ def test_spice_pin_order():
 
     lines = (ROOT / "analog" / "seq.spice").read_text().splitlines()
     assert lines[0].startswith("* generated by `make seq` from rtl/seq.sv")
-    assert ".subckt seq CLK PD VDD_OK POWER_UP CLK_G SU_EN READY DVDD VSS" in lines
-    instances = [line.split() for line in lines if line.startswith("X")]
-    assert instances, "no instances in analog/seq.spice"
-    for fields in instances:
-        assert fields[-1] in kit, f"{fields[-1]} is not a kit cell"
-        assert len(fields) - 2 == kit[fields[-1]], f"{fields[0]} has the wrong pin count"
-        assert fields[-3:-1] == ["DVDD", "VSS"], f"{fields[0]} is not on DVDD and VSS"
+    subcircuits = {"seq_measure": ".subckt seq_measure CLK PD VDD_OK late DVDD VSS",
+                   "seq": ".subckt seq CLK PD VDD_OK CLK_G SU_EN READY DVDD VDDL VSS"}
+    # the measure's cells on the unswitched DVDD, the others on the switched VDDL
+    for name, supply in (("seq_measure", "DVDD"), ("seq", "VDDL")):
+        assert subcircuits[name] in lines, f"no subcircuit {name} with the expected ports"
+        body = lines[lines.index(subcircuits[name]) + 1:lines.index(f".ends {name}")]
+        instances = [line.split() for line in body if line.startswith("X")]
+        cells = [fields for fields in instances if fields[-1] != "seq_measure"]
+        assert cells, f"no instances in {name}"
+        for fields in cells:
+            assert fields[-1] in kit, f"{fields[-1]} is not a kit cell"
+            assert len(fields) - 2 == kit[fields[-1]], f"{fields[0]} has the wrong pin count"
+            assert fields[-3:-1] == [supply, "VSS"], f"{fields[0]} of {name} is not on {supply} and VSS"
+    measures = [line.split() for line in lines if line.startswith("X") and line.split()[-1] == "seq_measure"]
+    assert len(measures) == 1 and measures[0][1:-1] == ["CLK", "PD", "VDD_OK", "late", "DVDD", "VSS"], \
+        "the measure is not instanced once on DVDD"

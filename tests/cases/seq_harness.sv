@@ -3,11 +3,11 @@
 module seq_harness #(
     parameter int N_SU = 12,
     parameter int N_READY = 33,
-    parameter int N_POWER_UP = 50
+    parameter int N_READY_LATE = 72,
+    parameter int N_LATE = 4
 ) (
     input  logic PD,
     input  logic VDD_OK,
-    input  logic POWER_UP,
     output logic CLK,
     output logic CLK_G,
     output logic SU_EN,
@@ -21,7 +21,7 @@ module seq_harness #(
 `ifdef GATE_LEVEL
     seq dut (.*);
 `else
-    seq #(.N_SU(N_SU), .N_READY(N_READY), .N_POWER_UP(N_POWER_UP)) dut (.*);
+    seq #(.N_SU(N_SU), .N_READY(N_READY), .N_READY_LATE(N_READY_LATE), .N_LATE(N_LATE)) dut (.*);
 `endif
 
     // chopper clock, unknown until START
@@ -35,6 +35,8 @@ module seq_harness #(
     logic reset;
     int edges;
     int clocks;
+    int absent_edges;
+    logic late;
     int count_length;
     int failures;
     int unknown_outputs;
@@ -53,15 +55,42 @@ module seq_harness #(
             count_length = N_READY;
         end
 
-    // The second edge after the release reads POWER_UP for the length of the count.
+    // The flag starts unknown, is cleared by PD and is set by N_LATE rising edges of CLK in one stretch of PD low
+    // and VDD_OK low.
+    initial late = 1'bx;
+
+    always @(PD or VDD_OK) begin
+        if (PD === 1'b1)
+            late = 1'b0;
+        else if (PD !== 1'b0)
+            late = 1'bx;
+        if (PD !== 1'b0 || VDD_OK !== 1'b0)
+            absent_edges = 0;
+    end
+
+    always @(posedge CLK)
+        if (PD === 1'b0 && VDD_OK === 1'b0) begin
+            absent_edges++;
+            if (absent_edges >= N_LATE)
+                late = 1'b1;
+        end
+
+    // The second edge after the release reads the flag for the length of the count.
     always @(posedge CLK_G) begin
         if (PD === 1'b1)
             fail("CLK_G rose while PD is high");
         if (!reset)
             edges++;
-        if (!reset && edges == 2)
-            count_length = POWER_UP === 1'b1 ? N_POWER_UP : N_READY;
+        if (!reset && edges == 2) begin
+            if (late === 1'bx)
+                fail("the count's length was read while the flag is unknown");
+            count_length = late === 1'b1 ? N_READY_LATE : N_READY;
+        end
     end
+
+    always @(posedge dut.measure.measure_clock)
+        if (PD !== 1'b0 || VDD_OK !== 1'b0)
+            fail($sformatf("the measure's clock rose with PD=%b and VDD_OK=%b", PD, VDD_OK));
 
     always @(posedge CLK)
         if (!reset)
@@ -74,6 +103,7 @@ module seq_harness #(
     always @(posedge SU_EN) if (checking) $display("%t: SU_EN rises at clock %0d after release", $time, clocks);
     always @(negedge SU_EN) if (checking && !reset) $display("%t: SU_EN falls at clock %0d after release", $time, clocks);
     always @(posedge READY) if (checking) $display("%t: READY rises at clock %0d after release", $time, clocks);
+    always @(posedge late) if (checking) $display("%t: late set after %0d edges without VDD", $time, absent_edges);
 
     function automatic void fail(string message);
         failures++;
@@ -99,6 +129,8 @@ module seq_harness #(
             fail($sformatf("SU_EN=%b, expected %b after %0d edges of CLK_G", SU_EN, expected_su, edges));
         if (READY !== expected_ready)
             fail($sformatf("READY=%b, expected %b after %0d edges of CLK_G", READY, expected_ready, edges));
+        if (late !== 1'bx && dut.late !== late)
+            fail($sformatf("late=%b, expected %b after %0d edges without VDD", dut.late, late, absent_edges));
         if (su_changes > 1 || (su_changes == 1 && SU_EN === last_su))
             fail($sformatf("SU_EN glitched (%0d changes in half a period)", su_changes));
         if (ready_changes > 1 || (ready_changes == 1 && READY === last_ready))
@@ -115,6 +147,8 @@ module seq_harness #(
             #1;
             if (CLK_G !== 1'b0)
                 fail($sformatf("CLK_G=%b while CLK is low", CLK_G));
+            if (dut.measure.measure_clock !== 1'b0)
+                fail($sformatf("the measure's clock is %b while CLK is low", dut.measure.measure_clock));
             check_outputs();
             #(PERIOD / 4 + 999);
             check_outputs();
@@ -125,6 +159,9 @@ module seq_harness #(
             #1;
             if (CLK_G !== (PD === 1'b0 && VDD_OK === 1'b1))
                 fail($sformatf("CLK_G=%b with PD=%b and VDD_OK=%b at a rising edge of CLK", CLK_G, PD, VDD_OK));
+            if (dut.measure.measure_clock !== (PD === 1'b0 && VDD_OK === 1'b0))
+                fail($sformatf("the measure's clock is %b with PD=%b and VDD_OK=%b at a rising edge of CLK",
+                               dut.measure.measure_clock, PD, VDD_OK));
         end
 
     initial begin

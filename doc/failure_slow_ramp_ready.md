@@ -5,11 +5,11 @@ READY at 1049 us, while VTEMP settles at about 1130 us (`startup_ramp`, slow, by
 blocks with the extracted core). The 10 us ramp, the wake from PD and the DVDD-last case pass at slow.
 
 The VDD detector trips at about 2.1 V at slow, so the count starts about 230 us before VDD reaches 2.7 V.
-The loop amplifier's input pair, at a W/L of 0.1 with a tail of 1.3 uA, needs about 1.45 V of VSG above
-VA, so the loop holds its balance only once VDD is within tens of millivolts of 2.7 V. Until then GATE sits
-low, VBG rises to about 1.15 V and VTEMP to about 0.9 V; the start-up window closes at about 880 us, and
-the sample-and-hold brings VTEMP down only after VDD has arrived at 1005 us. The old count of 100 periods hid
-this behind 820 us.
+Until VDD arrives VBG stands about 70 mV high and VTEMP far above its final value, and the sample-and-hold
+brings them down only after VDD has arrived at 1005 us. The old count of 100 periods hid this behind 820 us.
+This note first gave the loop's headroom as the cause. That was wrong: operating points of the awake fixture
+keep the loop balanced down to 2.2 V at slow, and the error is the loop amplifier's Miller capacitor pulling
+an input error in proportion to dVDD/dt (`failure_supply_rejection.md`).
 
 At fast the same case raised READY at 977 us, before VDD had finished its ramp to 3.6 V at 1005 us, and the
 run, which then ended at 984 us, still moved VTEMP by 1 mV in its last 32 us.
@@ -20,27 +20,24 @@ release, and `startup_ramp` run 600 us past VDD passing 2.3 V (`signoff sim` at 
 had settled. It was not landed, because one count of 64 would put READY about 532 us after PD falls, past
 the 300 us of `wake_ready_time`.
 
-The plan after it, a flop set by VDD_OK low and cleared by PD, would not have told the cases apart: the
-sequencer's supply is switched off under PD, and after a wake `downshift` holds VDD_OK low for its 5 us
-DVDD delay while the sequencer is already powered, so every wake would have looked like a power-up. What
-does differ is how long the sequencer's supply has been up when VDD_OK rises.
+The plan after it, a flop set by VDD_OK low and cleared by PD, would have set on every wake, because
+`downshift` holds VDD_OK low for about 5 us after PD falls. The third attempt, a timer in `logic_switch` on
+the switched logic supply that raised POWER_UP 41 to 195 us after that supply came up, chose 50 periods when it
+was high at the reset release. It met the 1 ms ramp with PD low (48 us at slow, 24 us at fast on commit
+d10557f), but READY still rose 88 to 112 us before VTEMP settled in three other sequences: PD held high until
+700 us into a 1 ms ramp to 2.7 V at slow, VDD and DVDD ramping together over 1 ms at slow, and a 1 ms ramp to
+3.6 V with DVDD at 1.08 V at fast, where the detector trips near 2.08 V and VTEMP settles only about 120 us
+after the ramp ends.
 
-The repair, the third attempt: a timer in `logic_switch` (sixteen 0.3/10 um PMOS in series charging 1.35
-pF from the switched supply, emptied by PD) raises POWER_UP 41 to 195 us after that supply comes up, and
-the sequencer reads it at the two edges that hold its count in reset and counts 50 periods instead of 33
-when it is high (`doc/sequencer.md`). With `signoff sim signoff/thermo.toml startup_ramp` at slow and fast,
-and the other start-up benches and `whole` at typ, on the tree of this change (bgr_core and chop_ota
-extracted, the other blocks as schematics):
-
-| case | corner | READY | margin to VTEMP settled |
-|---|---|---|---|
-| 1 ms VDD ramp, PD low | slow | 1180 us after the ramp begins | 48 us |
-| 1 ms VDD ramp, PD low | fast | 1108 us | 40 us |
-| 10 us VDD ramp, PD low (long count) | typ | 420 us | 240 us |
-| DVDD last (short count) | typ | 292 us | 88 us |
-| wake from PD, `whole` (short count) | typ | 284.02 us after PD falls | 88.02 us |
-
-The wake is unchanged. The VDD cases now run 560 us past VDD passing 2.3 V, and the 10 us ramp 530 us.
-
-With Q1 of 32 units (the third attempt of `failure_trim_seeds.md`) the last CI, on commit d10557f, gives READY
-1180 and 1108 us after the ramp begins, 48 us (slow) and 24 us (fast) after VTEMP has settled.
+The count now measures VDD's absence digitally (`doc/sequencer.md`). A second clock gate on CLK runs while
+PD is low and VDD_OK is low, and 4 of its edges in one stretch set a flag `late`, which only PD clears. The
+gate, the measure and the flag stay on the unswitched DVDD, so that PD can clear them. The
+sequencer reads the flag at the two edges that hold its count in reset and counts 72 periods instead of 33
+when it is set. A wake holds VDD_OK low for at most 10 us after PD falls, under the 24 us that 4 edges need,
+and the three sequences above hold it low for 70 us or more. The 72 periods put READY 584 us or more after
+VDD_OK rises, against the 561 us from the earliest trip to VTEMP settled after a 1 ms ramp to 3.6 V, with
+20 us of margin. With `signoff sim` on the tree of this change (bgr_core and chop_ota extracted, the other
+blocks as schematics), READY rose 224 us (`sequence_pd_in_ramp`, slow), 200 us (`sequence_together`, slow)
+and 72 us (`sequence_dvdd_low`, fast) after VTEMP had settled, and the 10 us ramp took the short count, 88 us
+after VTEMP (`startup`, slow). PD falling after the trip while VDD still ramps takes the short count and is
+not covered, so the datasheet excludes it until VTEMP holds while VDD moves.

@@ -26,20 +26,21 @@ by hand; in CI it is the command bench `flow` of `signoff/thermo.toml`, with no 
   output pin.
 - Power grid: the kit's TopMetal straps, 75.6 um apart, do not fit a core of about 36 um, so the Metal1
   rails reach the ring directly.
-- PD, VDD_OK and POWER_UP are asynchronous to CLK. They get a 10 ns maximum delay and no hold check, since
-  the clock gate, the reset synchroniser and the register of the count's length take them in.
+- PD and VDD_OK are asynchronous to CLK. They get a 10 ns maximum delay and no hold check, since the two
+  clock gates, the reset synchroniser and the measure's resets take them in.
 
 ## Results
 
-From `signoff sim signoff/thermo.toml flow --corner typ` on this tree, the flow with `NUM_CORES=1`:
+From `signoff sim signoff/thermo.toml flow` on this tree, with the measure of `sequencer.md` in place, the
+flow with `NUM_CORES=1`:
 
 | figure | result |
 |---|---|
-| cells | 47, with 11 flops, 1 clock gate, 3 clock buffers and 5 timing repair buffers, and 99 fill cells |
-| core area, utilisation | 1257 um2, 73 % |
+| cells | 72, with 16 flops, 2 clock gates, 10 clock buffers and 8 timing repair buffers, and 138 fill cells |
+| core area, utilisation | 1856 um2, 75 % |
 | violations after detailed routing | 0 |
-| worst setup slack, slow and fast | 7.69 ns (slow; the path from PD against its 10 ns bound) |
-| worst hold slack, slow and fast | 0.138 ns (fast) |
+| worst setup slack, slow and fast | 7.61 ns (slow) |
+| worst hold slack, slow and fast | 0.133 ns (fast) |
 
 ## Limits of this run
 
@@ -53,3 +54,6 @@ From `signoff sim signoff/thermo.toml flow --corner typ` on this tree, the flow 
   only "LVS not supported on this platform" into `6_lvs.lvsdb`. The routed block therefore has no LVS
   here, and the flow's DRC is not run either.
 - The power-down bench keeps `analog/seq.spice`, the netlist without the clock tree and input buffers.
+- The flow flattens the measure into the block and routes every cell on one supply. In `analog/seq.spice`
+  the measure sits on DVDD and the rest on the switched VDDL, so the routed block would need a second rail
+  for the measure's cells, which this run does not draw.

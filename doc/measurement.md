@@ -50,6 +50,18 @@ that difference is beyond the bench's tolerance. Every settled bench prints the 
 | active | VDD current | 4 and 4 | 1 uA | under 1 % of the current |
 | loopstep | VBG | 2 and 2 before the step, 4 and 4 after | 1 % of the step | the step's overshoot is read to a percent |
 | model, wake run | VTEMP | 4 and 4 | 0.14 mV | the settling constant is taken from it |
+| supply_ripple, supply_tones | VTEMP | 4 and 4 before the tone | 0.35 mV | a quarter of the 1.4 mV band that the tone's deviation is held to |
+| supply_step | VTEMP | 4 and 4 before the step | 0.35 mV | a quarter of the 1.4 mV band that the recovery is read against |
+
+## Supply benches
+
+The supply benches move VDD once the awake macro has settled and read VTEMP against the mean of the four
+periods before the first movement. The tone's figure is the largest distance of a period average from that
+mean while the tone runs. The recovery after a VDD step is `settling_time` from the step's start with that
+mean as its final value and one period within tolerance at the end of the step's window, which ends at the
+next movement or at the end of the run. A recovery that has not ended by then fails the bench. Each bench
+first checks that VDD holds still before the movement and that the tone or step reaches the macro within
+10 % of its size.
 
 ## Functions
 

@@ -3,8 +3,7 @@
 `model/thermo_model.sv` is a real-number SystemVerilog model of the macro. Its core gives VBE(T) and VBG(T)
 as quadratics about 27 C, the trim string multiplies VBG by one ratio a tap, and the VTEMP stage gives
 VTEMP = (1 + G) (VREF + Vos) - G VBE, clipped to 0 V and VDD less the stage's headroom. READY comes from an
-instance of the sequencer's RTL (`rtl/seq.sv`), fed by a delayed copy of PD low as the power-up timer of
-`logic_switch`, and VTEMP and VBG settle after each wake as a first-order lag updated at every edge of CLK. While PD is high or VDD is below the detector's trip, VBG and VTEMP are at
+instance of the sequencer's RTL (`rtl/seq.sv`), fed by the detector's trip as VDD_OK, and VTEMP and VBG settle after each wake as a first-order lag updated at every edge of CLK. While PD is high or VDD is below the detector's trip, VBG and VTEMP are at
 ground and the sequencer is held in reset.
 
 | port | direction | description |
@@ -30,7 +29,6 @@ writes into its run folder from block simulations at the run's corner.
 | HEADROOM | VDD less the highest VTEMP with the stage's VREF input driven 0.5 V high |
 | SETTLING_TIME_NS | the loop held unchopped, woken from power-down (below) |
 | VDD_TRIP | the VDD detector's output against a DC sweep of VDD |
-| POWER_UP_DELAY_NS | POWER_UP of `logic_switch` rising after PD falls, a transient of the switch alone (`benches/model_timer.sp`) |
 
 The DC sweeps (`benches/model_blocks.sp`) run the bandgap loop with the loop amplifier unchopped, its
 chopper held in PH1 and the start-up bypass closed, with the trim string and the VTEMP stage in place
@@ -96,14 +94,15 @@ from those records.
 
 `benches/seqtb.sv` is a self-checking testbench around the model, run twice by `benches/seqtb.py`, which
 first writes its own parameter package from the block decks at typical. Every register starts unknown. A
-reference model counts the rising edges of CLK_G since the reset release and checks SU_EN, READY and CLK_G
-twice in every period, counts any unknown output once reset has been applied, and checks that VBG and VTEMP
+reference model counts the rising edges of CLK_G since the reset release and the rising edges of CLK with PD
+low and VDD below the trip, which set the sequencer's flag `late` and with it the long count, and checks SU_EN,
+READY and CLK_G twice in every period, counts any unknown output once reset has been applied, and checks that VBG and VTEMP
 are at ground while PD is high or VDD is below the trip. At every rising edge of READY, VTEMP must be within
 1.4 mV of its final value.
 
 | case | sequence |
 |---|---|
-| pd_start | PD clears the registers, a full wake, PD pulses inside the start-up window, during the count and after READY, VDD drops below the trip after READY and inside the start-up window |
-| supply_ramp | PD low throughout, VDD ramps from 0 V over 200 us, so only the detector clears the registers |
+| pd_start | PD clears the registers, a full wake, PD pulses inside the start-up window, during the count and after READY, VDD drops below the trip after READY for long enough to set `late` and inside the start-up window |
+| supply_ramp | PD low throughout, VDD ramps from 0 V over 200 us, so only the detector clears the count and the count is long |
 
 The bench prints `failures` and `unknown_outputs`, the sums over both cases.

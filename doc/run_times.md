@@ -37,6 +37,25 @@ What is left to cut, read from these runs: the locked rows go first, so the wake
 9 minutes (`startup_ramp` at slow), start only after the 120 settled runs; the planted fault on the trim
 switches runs the model bench again; stalled attempts take about a seventh of the CPU.
 
+## Costs of the changes since eb20b59
+
+Each from `rusage all` of one `signoff sim` run of the bench on this tree, CPU on a machine loaded with up to
+eight ngspice runs, summed over the runner's attempts; the before column is the `.ci/run` of eb20b59.
+
+| bench, run | change | before | after |
+|---|---|---|---|
+| startup_ramp, slow and fast, 1 ms ramp with PD low | removed; its stimuli become the power sequences below | 942 s in all | |
+| sequence_pd_in_ramp, slow | new: PD falling 700 us into a 1 ms ramp, run to 1571 us (1489 us now) | | 735 s, one attempt |
+| sequence_together, slow | new: both supplies ramping over 1 ms, run to 1571 us (1489 us now) | | 1382 s, three stalled attempts and one at a reltol of 1e-4 |
+| sequence_dvdd_low, fast | new: DVDD at 1.08 V, 1 ms ramp, run to 1278 us | | 584 s, one attempt |
+| startup, every corner, 10 us ramp | ends at 360 us, was 530 us, since it takes the short count | 383 s at slow | 299 s at slow at 360 us (second attempt) |
+| whole, every corner | PD falls at 3.5 us, the earliest phase against CLK, same run length | | 314 s at typ, one stalled attempt |
+| supply_ripple, every corner | new: 10 kHz tone from 122 to 322 us | | 385 s typ, 120 s slow, 285 s fast |
+| supply_step, every corner | new: 0.3 V step at 122 us and back at 226 us, run to 330 us | | 159 s typ, 138 s slow, 124 s fast |
+
+Together these add about 2600 s of CPU to the spec check, against the 4 minutes by which the last CI met its
+aim.
+
 ## Costs of the changes since c140eaa
 
 Each from `rusage all` of one run, the `.ci/run` of c140eaa before and that of d10557f after, CPU on a loaded
