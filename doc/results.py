@@ -29,6 +29,10 @@ class ResultsError(Exception):
     pass
 
 
+class Unjudged(Exception):
+    """A row listed in signoff/pending whose bench printed no figure."""
+
+
 @dataclasses.dataclass
 class Line:
     """One line of a table: the rows it shows, its words, and how its figures are written."""
@@ -286,6 +290,8 @@ def find(path, report, row):
         item = items[0]
         state, text = "open" if "pending" in item else "met" if item.get("status") == "pass" else "missed", item["text"]
     key = f"spec.{name}"
+    if key not in report["figures"] and state == "open" and item.get("status") == "error":
+        raise Unjudged(text)
     if key not in report["figures"]:
         raise ResultsError(f"{path}: the row {name} ({row['figure']}) has no figure {key}: {text}")
     value = read_number(str(report["figures"][key]), f"{path}: figure {key}")
@@ -403,8 +409,14 @@ def table(root, configuration, rows, path, report):
         for name in line.rows:
             row = named[name]
             unit = line.unit or row.get("unit", "")
-            found = find(path, report, row)
             limits.append(limit(row, unit))
+            try:
+                found = find(path, report, row)
+            except Unjudged:
+                # a row in signoff/pending whose bench gave no figure is shown as such, not left out
+                results.append("no value, open")
+                where = ", ".join(row.get("corners") or configuration.corners)
+                continue
             results.append(result(line, unit, found))
             # a line of two rows is placed by its second, the measured figure beside its count
             where = place(found, row, configuration)

@@ -129,3 +129,28 @@ def test_document_without_markers_fails(project):
     with pytest.raises(ResultsError, match="DATASHEET.md"):
         generate(project)
     assert (project / "README.md").read_text() == before
+
+
+def test_pending_row_without_figure_is_shown_open(project):
+    def unjudged(report):
+        report["figures"].pop("spec.supply_sag")
+        item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == "supply_sag")
+        item["status"] = "error"
+        item["text"] = "3 of 3 runs gave no value"
+
+    edit_report(project, unjudged)
+    lines = generate(project).split("\n")
+    assert ("| VDD sagging by 0.3 V while awake: VTEMP's largest move | every corner | 1.4 mV | no value, open | typ, slow, fast "
+            "| core extracted |") in lines
+
+
+def test_row_without_figure_and_not_pending_fails(project):
+    def unjudged(report):
+        report["figures"].pop("spec.supply_sag")
+        item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == "supply_sag")
+        item["status"] = "error"
+        item.pop("pending")
+
+    edit_report(project, unjudged)
+    with pytest.raises(ResultsError, match="supply_sag"):
+        generate(project)

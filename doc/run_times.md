@@ -8,34 +8,18 @@ benches start only once the 120 settled runs of `ripple` and `offset` are under 
 
 ## The last CI
 
-`.ci/run` on commit eb20b59, in a fresh clone of main with an empty HOME and `../shared` beside it, took 2571 s, exit 0, 156 tests passed, SIGNOFF PASS on `signoff/thermo.toml` (47 of 47 rows, planted faults 3 of 3), SIGNOFF PASS on bgr_core and on chop_ota. The spec check took 2167 s and the planted faults 384 s; the spec benches took 15301 s of CPU and 6.58 M Newton iterations. The table of one run of each bench below is from this run. The run of d10557f before it, same decks:
+`.ci/run` on commit 9eee215, in a fresh clone of main with an empty HOME and `../shared` beside it, took 3356 s
+(56 minutes), exit 0, 189 tests passed, SIGNOFF OPEN on `signoff/thermo.toml` (50 of 54 rows, the four others
+listed in `signoff/pending`, planted faults 3 of 3), SIGNOFF PASS on bgr_core and on chop_ota. The spec check
+took 2930 s and the planted faults 400 s; the spec benches took 19218 s of CPU. That misses the 45-minute aim by
+656 s, and `ci_time` stands in `signoff/pending`. The run of 27cd9d3 before it took 3687 s and failed, because
+`pd` stopped at a CLK edge at typ (`benches/pd.sp` now puts 1 fF on every node).
 
-`.ci/run` on commit d10557f, in a fresh clone with an empty HOME and `../shared` beside it, took 2473 s (41
-minutes), exit 0, 156 tests passed, SIGNOFF PASS on `signoff/thermo.toml` (47 of 47 rows, planted faults 3 of
-3), SIGNOFF PASS on bgr_core and on chop_ota. The spec check took 2061 s and the planted faults 393 s; the
-spec benches took 14512 s of CPU and 6.58 M Newton iterations. That is within the 45-minute aim, by 227 s.
-
-The run of commit 8986c5c just before it took 2647 s but missed the `startup` row at slow, because the case
-that wakes from PD ended before the core with Q1 of 32 units had reached its operating point
-(`failure_startup_pd_length.md`); d10557f ends that case at 200 us instead of 165 us.
-
-| attempt | commit | what changed | wall time | spec check | faults | CPU of the spec benches | Newton iterations |
-|---|---|---|---|---|---|---|---|
-| 1 | 48219b9 | ripple and offset at a reltol of 1e-3 first; each start-up case a bench of its own | 5298 s | 4380 s | 887 s | about 33900 s | not summed |
-| 2 | e483774 | settled runs from the mean of the two held phases, 138 and 154 us; every settled and wake bench at 1e-3 first | 4197 s | 3364 s | 805 s | 23230 s | 7.36 M |
-| 3 | c2c89c2 | ripple, offset and active end at 122 us | 4020 s | 3518 s | 465 s | 24199 s | 6.95 M |
-| 3, again | c140eaa | the same decks | 3412 s | 2879 s | 512 s | 19849 s | 6.95 M |
-| | 8986c5c | the power-up count, longer VDD cases, Q1 of 32 units, trim27 reads the string's taps | 2647 s | 2207 s | 421 s | 15478 s | 6.56 M |
-| | d10557f | the PD case of `startup` ends at 200 us | 2473 s | 2061 s | 393 s | 14512 s | 6.58 M |
-
-The last two runs did more simulation than c140eaa's, not less: the runs of `startup_ramp` and of the 10 us
-VDD ramp are longer (below) and the core has 24 more HBTs. They took fewer iterations because fewer attempts
-stalled (`loopstep` 3 stalled attempts against 10, `startup_dvdd_last` 4 against 6), and less CPU a Newton
-iteration, 2.2 ms against 2.9 ms, on the same machine with no other load. The margin to the aim therefore
-rests on the machine's speed of the day and on where ngspice stalls, which moves with any change of step.
-What is left to cut, read from these runs: the locked rows go first, so the wake benches, with runs of up to
-9 minutes (`startup_ramp` at slow), start only after the 120 settled runs; the planted fault on the trim
-switches runs the model bench again; stalled attempts take about a seventh of the CPU.
+The power sequences end the spec check: they are the first project rows, but signoff starts them only once the
+150 runs of the locked rows are under way, and `sequence_together` alone took 1263 s of CPU at slow, 1113 s of
+it in the fourth attempt, after three had stalled at a reltol of 1e-3. What is left to cut, read from this run:
+the stalled attempts (83 of the 326 ngspice runs), the long power sequences, and the supply benches, which
+could share one run a corner.
 
 ## Costs of the changes since eb20b59
 
@@ -71,35 +55,39 @@ machine:
 
 ## One run of each bench
 
-From the `.ci/run` of eb20b59 above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
+From the `.ci/run` of 9eee215 above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
 several ngspice runs; the table gives the largest and the sum). CPU times are for eight processes sharing
 the machine; a stalled attempt counts with the CPU it took until it stalled.
 
-Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of eb20b59.
+Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of 9eee215.
 
 | bench | ngspice runs | stalled attempts | CPU in all | largest run | its CPU | accepted | rejected | iterations |
 |---|---|---|---|---|---|---|---|---|
-| active | 1 | 0 | 46 s | typ/attempt_1.log | 46 s | 3104 | 973 | 19 k |
-| clkgen | 3 | 0 | 26 s | slow/run.log | 9 s | 32829 | 417 | 69 k |
+| active | 1 | 0 | 45 s | typ/attempt_1.log | 45 s | 3104 | 973 | 19 k |
+| clkgen | 3 | 0 | 27 s | slow/run.log | 9 s | 32829 | 417 | 69 k |
 | downshift | 3 | 0 | 6 s | slow/run.log | 2 s | 3344 | 386 | 13 k |
 | flow | 0 | | | no ngspice run | | | | |
-| loopstep | 6 | 3 | 505 s | slow/attempt_2.log | 122 s | 7612 | 2339 | 55 k |
-| lvlshift | 5 | 0 | 9 s | slow/run.log | 2 s | 20302 | 149 | 42 k |
-| model | 20 | 3 | 578 s | typ/tempco_-40/tempco_1.log | 64 s | 4286 | 1428 | 27 k |
-| offset | 41 | 11 | 1782 s | slow_sample_6/attempt_4.log | 74 s | 6975 | 2433 | 33 k |
-| offset_duty | 4 | 0 | 196 s | slow_duty_0.51_sample_2/attempt_1.log | 55 s | 3362 | 1065 | 25 k |
-| pd | 3 | 0 | 55 s | fast/run.log | 20 s | 953 | 39 | 3 k |
-| ripple | 122 | 32 | 5171 s | fast_sample_10/attempt_4.log | 80 s | 6698 | 2144 | 31 k |
-| seqtb | 4 | 0 | 74 s | typ/offset/model_offset_1.log | 44 s | 3104 | 973 | 19 k |
-| startup | 9 | 3 | 1550 s | slow/vdd_fast/startup_2.log | 398 s | 29299 | 9659 | 135 k |
-| startup_dvdd_last | 7 | 4 | 819 s | slow/dvdd_last/startup_2.log | 281 s | 19659 | 6451 | 93 k |
-| startup_low_current | 3 | 0 | 433 s | slow/low_current/startup_1.log | 162 s | 11380 | 3721 | 56 k |
-| startup_ramp | 3 | 1 | 942 s | slow/vdd_slow/startup_2.log | 523 s | 42400 | 11973 | 181 k |
-| tempco | 19 | 4 | 949 s | typ/tempco_0_1.log | 65 s | 4035 | 1262 | 26 k |
-| trim27 | 16 | 4 | 772 s | slow/search_1.log | 74 s | 5102 | 1453 | 33 k |
-| trim_units | 30 | 0 | 1 s | typ_sample_11/run.log | 0 s | 0 | 0 | 0 k |
-| vtemp_ac | 3 | 0 | 7 s | typ/run.log | 3 s | 0 | 0 | 1 k |
-| whole | 9 | 6 | 1379 s | slow/attempt_4.log | 469 s | 39244 | 12190 | 163 k |
+| loopstep | 6 | 3 | 580 s | slow/attempt_2.log | 138 s | 7612 | 2339 | 55 k |
+| lvlshift | 5 | 0 | 10 s | typ/run.log | 2 s | 20328 | 157 | 42 k |
+| model | 17 | 3 | 665 s | typ/tempco_0/tempco_1.log | 91 s | 4035 | 1262 | 26 k |
+| offset | 41 | 11 | 1832 s | slow_sample_6/attempt_4.log | 71 s | 6975 | 2433 | 33 k |
+| offset_duty | 4 | 0 | 220 s | slow_duty_0.49_sample_2/attempt_1.log | 74 s | 3322 | 1071 | 24 k |
+| pd | 3 | 0 | 129 s | slow/run.log | 45 s | 1150 | 164 | 5 k |
+| ripple | 122 | 32 | 5421 s | slow_sample_6/attempt_4.log | 83 s | 6975 | 2433 | 33 k |
+| seqtb | 3 | 0 | 91 s | typ/offset/model_offset_1.log | 54 s | 3104 | 973 | 19 k |
+| sequence_dvdd_low | 1 | 0 | 550 s | fast/dvdd_low/startup_1.log | 550 s | 41914 | 11442 | 171 k |
+| sequence_pd_in_ramp | 1 | 0 | 661 s | slow/pd_in_ramp/startup_1.log | 661 s | 47127 | 13627 | 209 k |
+| sequence_together | 4 | 3 | 1263 s | slow/together/startup_4.log | 1113 s | 91471 | 27013 | 368 k |
+| startup | 10 | 4 | 1800 s | slow/pd/startup_4.log | 312 s | 22671 | 7062 | 95 k |
+| startup_dvdd_last | 10 | 7 | 1230 s | typ/dvdd_last/startup_4.log | 512 s | 39280 | 11926 | 162 k |
+| startup_low_current | 6 | 3 | 624 s | slow/low_current/startup_4.log | 296 s | 22980 | 7071 | 96 k |
+| supply_ripple | 9 | 6 | 913 s | fast/attempt_4.log | 233 s | 17832 | 5822 | 81 k |
+| supply_step | 5 | 2 | 499 s | typ/attempt_2.log | 151 s | 8580 | 2871 | 53 k |
+| tempco | 19 | 4 | 954 s | slow/tempco_-40_1.log | 70 s | 3925 | 1161 | 29 k |
+| trim27 | 16 | 4 | 778 s | typ/search_1.log | 78 s | 5170 | 1626 | 32 k |
+| trim_units | 30 | 0 | 1 s | typ_sample_18/run.log | 0 s | 0 | 0 | 0 k |
+| vtemp_ac | 3 | 0 | 10 s | typ/run.log | 4 s | 0 | 0 | 1 k |
+| whole | 4 | 1 | 909 s | slow/attempt_1.log | 313 s | 19744 | 6526 | 95 k |
 
 No stimulus runs twice but one. The start-up bench's wake from PD, the whole bench's stimulus, ends once the
 core has reached its operating point (200 us). The model bench at typ still repeats the tempco bench's five
