@@ -259,7 +259,8 @@ detector's trip, about 1 V above DVDD, or once VDD has settled. It must not fall
 trip and its final value: the sequencer then takes the short count, and VTEMP, which follows a moving VDD
 (below), settles only about 120 us after the ramp ends. Once awake, VTEMP follows any movement of VDD: 50 mV
 pp of 10 kHz ripple moves it by about 190 mV, and a 0.3 V step in 1 us by up to 2 V for about 100 us
-(`supply_ripple` and `supply_step`, `doc/failure_supply_rejection.md`). Until the loop amplifier is
+(`supply_ripple` and `supply_step` in the `.ci/run` of 9eee215 and by hand, core extracted,
+`doc/failure_supply_rejection.md`). Until the loop amplifier is
 repaired, VDD must be quiet while a reading is taken.
 
 A reading costs the energy given for each corner in the wake table above, from PD falling to READY, about

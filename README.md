@@ -184,12 +184,13 @@ the one it does not, PD falling while VDD still ramps above the detector's trip.
 Four rows of the project stand in `signoff/pending` besides the one-point trim over seeds:
 
 - `supply_ripple` and `line_step_recovery`: VTEMP follows any movement of VDD while the macro is awake, by
-  about 190 mV for 50 mV pp of 10 kHz ripple, because the loop amplifier's Miller capacitor sits between an
+  176 to 193 mV for 50 mV pp of 10 kHz ripple in the `.ci/run` of 9eee215 (core extracted), because the loop amplifier's Miller capacitor sits between an
   output that follows VDD and a Miller node held above VSS. Three attempts at the amplifier are recorded in
   `doc/failure_supply_rejection.md`.
 - `wake_core_in_window` and `wake_ready_margin` at slow: `whole` wakes the macro at the earliest phase of PD
   against CLK, where the start-up window closes 6.5 us sooner after PD. The core then arrives 20.1 us after
-  the window has closed and READY comes 8.0 us after VTEMP has settled (`doc/design_review.rst`, R29).
+  the window has closed and READY comes 8.0 us after VTEMP has settled, in the same run (core extracted,
+  `doc/design_review.rst`, R29).
 
 The one-point trim over seeds (`make trim_seeds`, 30 at typical and 10 at slow and fast, `doc/trim_seeds.md`)
 also stays pending: since Q1 has 32 units at four times Q2's current, every seed trims with a code of 12 to 27

@@ -15,11 +15,17 @@ took 2930 s and the planted faults 400 s; the spec benches took 19218 s of CPU. 
 656 s, and `ci_time` stands in `signoff/pending`. The run of 27cd9d3 before it took 3687 s and failed, because
 `pd` stopped at a CLK edge at typ (`benches/pd.sp` now puts 1 fF on every node).
 
-The power sequences end the spec check: they are the first project rows, but signoff starts them only once the
-150 runs of the locked rows are under way, and `sequence_together` alone took 1263 s of CPU at slow, 1113 s of
-it in the fourth attempt, after three had stalled at a reltol of 1e-3. What is left to cut, read from this run:
-the stalled attempts (83 of the 326 ngspice runs), the long power sequences, and the supply benches, which
-could share one run a corner.
+`sequence_together` sets the end of the spec check. Read from the files of each bench's run folder in that
+clone, it started 27.7 minutes into the check, once the locked rows' 150 runs had taken the first workers,
+and ended at 48.8 minutes, the check's end, with only the supply benches still beside it. Its first three
+attempts stalled on the core's HBT x23 between 447 and 605 us, with VDD and DVDD still low in their ramps,
+and the fourth, at the project's reltol of 1e-4, took 1113 s of CPU for the whole 1489 us. The next latest
+benches ended at 47.4 minutes (`supply_ripple`) and 43.3 minutes (`supply_step`).
+
+Packing alone would not bring the run within the aim: the spec benches' 19218 s of CPU are 40 minutes on eight
+cores, and the planted faults add 400 s. Cutting has to come first, before any bench is added: the stalled
+attempts (83 of the 326 ngspice runs, three of them the cause of `sequence_together`'s length), then the
+supply benches, which could share one run a corner and its settling.
 
 ## Costs of the changes since eb20b59
 
