@@ -19,7 +19,7 @@ fraction of VBG.
   against CLK; about 95 nJ a reading at typical
 - READY after VDD ramps of up to 1 ms, with PD low or released before the VDD detector trips
 - VTEMP follows a moving VDD: VDD must be quiet while a reading is taken
-- 125 uA from VDD when running; under PD 133 nA from both supplies at fast and about 2 nA at typical
+- 125 uA from VDD when running; under PD 133 nA from both supplies at fast and 7.2 nA at typical
 - VDD 2.7 to 3.6 V, DVDD 1.08 to 1.32 V, 125 kHz clock with a duty of 49 to 51 %
 - sg13_hv MOS, npn13G2, rsil, rppd, rhigh and cmim; wake-up sequencer in sg13g2_stdcell
 
@@ -215,23 +215,29 @@ core's pictures.
 
 ### ADC connection
 
-VTEMP drives the ADC's sampled input directly; the benches load it with a 5 pF MIM capacitor
-(57.7 um square). VTEMP spans 0.25 to 2.0 V, so the ADC's reference needs at least 2.0 V; VBG (1.07 V) can
-serve as the reference through a buffer with gain. The temperature is
+The benches load VTEMP with a 5 pF MIM capacitor (57.7 um square) and nothing else. VTEMP does not drive
+a switched-capacitor ADC input directly: a sampling capacitor discharged before each sample leaves VTEMP
+several LSB off for microseconds, so such an ADC needs a buffer or an acquisition time long enough for
+VTEMP to recover. That case, 2 pF discharged to 0 V and connected through 100 ohm to the settled macro, was
+run by hand at typ and fast and is not a bench of the project. VTEMP spans 0.25 to 2.0 V, so the ADC's
+reference needs at least 2.0 V; VBG (1.07 V) can serve as the reference through a buffer with gain. The
+temperature is
 
     T = (VTEMP - 0.25 V) / 14.0 mV/C - 40 C
 
 At a 2.5 V full scale one LSB of a 10-bit ADC is 2.44 mV, 0.17 C. The ripple at the chopper frequency
-stays below a tenth of that, so the ADC may sample at any phase of CLK. Sample only while READY is high.
+stays below a tenth of that, so a buffered or fully settled sample may be taken at any phase of CLK.
+Sample only while READY is high.
 
 ### Using PD
 
 While PD is high every branch is off except the sequencer's measure of how long VDD has been absent, which
-stays on DVDD. The outputs sit at ground, and the macro draws 133 nA at fast and about 2 nA at typical, most
-of it that measure's leakage (`pd` at fast by `signoff sim`). CLK may keep running: a clock gate at the pin
-stops it inside the macro. When PD falls, READY rises after the sequencer's count of 33 periods, 277.5 to
-284 us at 125 kHz depending on where in the clock period PD falls. A PD pulse restarts the count; the
-sequencer bench checks pulses of two and three periods.
+stays on DVDD. The outputs sit at ground, and the macro draws 133 nA at fast, most of it that measure's
+leakage, and 7.2 nA at typical with CLK running (`pd` at fast and typ by `signoff sim`, on the bench with 1 fF
+on every node, core extracted and the sequencer in kit cells; `doc/failure_pd_clock_stall.md`). CLK may keep
+running: a clock gate at the pin stops it inside the macro. When PD falls, READY rises after the sequencer's
+count of 33 periods, 277.5 to 284 us at 125 kHz depending on where in the clock period PD falls. A PD pulse
+restarts the count; the sequencer bench checks pulses of two and three periods.
 
 With PD held low the macro also wakes by itself when the supplies come up. While PD is low the sequencer
 counts the clock edges for which VDD_OK, its reading of VDD, stays low. After four of them it counts 72
