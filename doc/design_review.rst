@@ -259,11 +259,10 @@ it. Where the run does not exist yet, or does not complete, the row says so, and
      - Both results tables are written by ``doc/results.py`` from one CI report, which they name.
      - ``make results`` after ``.ci/run``; ``tests/test_results.py``.
    * - R34
-     - Datasheet: VTEMP driving a sampling capacitor directly, several LSB off for microseconds; 2 nA under PD
-       at typ.
+     - Datasheet: VTEMP driving a sampling capacitor, several LSB off for microseconds; 2 nA under PD at typ.
      - misleading datasheet
      - Buffer or long acquisition stated; 7.2 nA from ``pd``.
-     - By hand at typ and fast; ``pd`` at typ.
+     - By hand at typ and fast, no bench; ``pd``, ``.ci/run`` of d83017f.
    * - S1
      - DVDD rising after VDD with PD low gives no reset to the sequencer.
      - function

@@ -233,11 +233,11 @@ Sample only while READY is high.
 
 While PD is high every branch is off except the sequencer's measure of how long VDD has been absent, which
 stays on DVDD. The outputs sit at ground, and the macro draws 133 nA at fast, most of it that measure's
-leakage, and 7.2 nA at typical with CLK running (`pd` at fast and typ by `signoff sim`, on the bench with 1 fF
-on every node, core extracted and the sequencer in kit cells; `doc/failure_pd_clock_stall.md`). CLK may keep
-running: a clock gate at the pin stops it inside the macro. When PD falls, READY rises after the sequencer's
-count of 33 periods, 277.5 to 284 us at 125 kHz depending on where in the clock period PD falls. A PD pulse
-restarts the count; the sequencer bench checks pulses of two and three periods.
+leakage, and 7.2 nA at typical with CLK running (`pd` in the `.ci/run` of d83017f, core extracted and the
+sequencer in kit cells). CLK may keep running: a clock gate at the pin stops it inside the macro. When PD
+falls, READY rises after the sequencer's count of 33 periods, 277.5 to 284 us at 125 kHz depending on where in
+the clock period PD falls. A PD pulse restarts the count; the sequencer bench checks pulses of two and three
+periods.
 
 With PD held low the macro also wakes by itself when the supplies come up. While PD is low the sequencer
 counts the clock edges for which VDD_OK, its reading of VDD, stays low. After four of them it counts 72
@@ -270,7 +270,7 @@ pp of 10 kHz ripple moves it by about 190 mV, and a 0.3 V step in 1 us by up to 
 repaired, VDD must be quiet while a reading is taken.
 
 A reading costs the energy given for each corner in the wake table above, from PD falling to READY, about
-95 nJ at typical; one reading a second then averages about 30 nA from 3.3 V.
+95 nJ at typical; one reading a second then averages about 30 nA from 3.3 V on top of the power-down current.
 
 ### One-point trim at 27 C
 

@@ -8,24 +8,24 @@ benches start only once the 120 settled runs of `ripple` and `offset` are under 
 
 ## The last CI
 
-`.ci/run` on commit 9eee215, in a fresh clone of main with an empty HOME and `../shared` beside it, took 3356 s
-(56 minutes), exit 0, 189 tests passed, SIGNOFF OPEN on `signoff/thermo.toml` (50 of 54 rows, the four others
+`.ci/run` on commit d83017f, in a fresh clone of main with an empty HOME and `../shared` beside it, took 3431 s
+(57 minutes), exit 0, 191 tests passed, SIGNOFF OPEN on `signoff/thermo.toml` (50 of 54 rows, the four others
 listed in `signoff/pending`, planted faults 3 of 3), SIGNOFF PASS on bgr_core and on chop_ota. The spec check
-took 2930 s and the planted faults 400 s; the spec benches took 19218 s of CPU. That misses the 45-minute aim by
-656 s, and `ci_time` stands in `signoff/pending`. The run of 27cd9d3 before it took 3687 s and failed, because
-`pd` stopped at a CLK edge at typ (`benches/pd.sp` now puts 1 fF on every node).
+took 2978 s and the planted faults 427 s; the spec benches took 19458 s of CPU in 326 ngspice runs, 83 of them
+stalled attempts. That misses the 45-minute aim by 731 s, and `ci_time` stands in `signoff/pending`. The
+design is that of 9eee215, whose run took 3356 s; only documents changed between them.
 
 `sequence_together` sets the end of the spec check. Read from the files of each bench's run folder in that
-clone, it started 27.7 minutes into the check, once the locked rows' 150 runs had taken the first workers,
-and ended at 48.8 minutes, the check's end, with only the supply benches still beside it. Its first three
-attempts stalled on the core's HBT x23 between 447 and 605 us, with VDD and DVDD still low in their ramps,
-and the fourth, at the project's reltol of 1e-4, took 1113 s of CPU for the whole 1489 us. The next latest
-benches ended at 47.4 minutes (`supply_ripple`) and 43.3 minutes (`supply_step`).
+clone, it started 28.7 minutes into the check, once the locked rows' 150 runs had taken the first workers,
+and ended at 49.6 minutes, the check's end, with only the supply benches still beside it. Its first three
+attempts stalled on the core's HBT x23 at 447, 605 and 597 us, with VDD and DVDD still low in their ramps,
+and the fourth, at the project's reltol of 1e-4, took 1117 s of CPU for the whole 1489 us. The next latest
+benches ended at 48.5 minutes (`supply_ripple` at typ) and 43.4 minutes (`supply_step`).
 
-Packing alone would not bring the run within the aim: the spec benches' 19218 s of CPU are 40 minutes on eight
-cores, and the planted faults add 400 s. Cutting has to come first, before any bench is added: the stalled
-attempts (83 of the 326 ngspice runs, three of them the cause of `sequence_together`'s length), then the
-supply benches, which could share one run a corner and its settling.
+Packing alone would not bring the run within the aim: the spec benches' 19458 s of CPU are 41 minutes on eight
+cores, and the planted faults add 427 s. Cutting has to come first, before any bench is added: the stalled
+attempts, three of them the cause of `sequence_together`'s length, then the supply benches, which could share
+one run a corner and its settling.
 
 ## Costs of the changes since eb20b59
 
@@ -61,39 +61,39 @@ machine:
 
 ## One run of each bench
 
-From the `.ci/run` of 9eee215 above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
+From the `.ci/run` of d83017f above, read from each run's `rusage all` (the model, seqtb and the start-up benches hold
 several ngspice runs; the table gives the largest and the sum). CPU times are for eight processes sharing
 the machine; a stalled attempt counts with the CPU it took until it stalled.
 
-Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of 9eee215.
+Made by `python3 doc/run_usage.py build/signoff/thermo/spec` in the clone of d83017f.
 
 | bench | ngspice runs | stalled attempts | CPU in all | largest run | its CPU | accepted | rejected | iterations |
 |---|---|---|---|---|---|---|---|---|
-| active | 1 | 0 | 45 s | typ/attempt_1.log | 45 s | 3104 | 973 | 19 k |
-| clkgen | 3 | 0 | 27 s | slow/run.log | 9 s | 32829 | 417 | 69 k |
-| downshift | 3 | 0 | 6 s | slow/run.log | 2 s | 3344 | 386 | 13 k |
+| active | 1 | 0 | 47 s | typ/attempt_1.log | 47 s | 3104 | 973 | 19 k |
+| clkgen | 3 | 0 | 28 s | fast/run.log | 9 s | 32839 | 364 | 69 k |
+| downshift | 3 | 0 | 7 s | slow/run.log | 2 s | 3344 | 386 | 13 k |
 | flow | 0 | | | no ngspice run | | | | |
-| loopstep | 6 | 3 | 580 s | slow/attempt_2.log | 138 s | 7612 | 2339 | 55 k |
-| lvlshift | 5 | 0 | 10 s | typ/run.log | 2 s | 20328 | 157 | 42 k |
-| model | 17 | 3 | 665 s | typ/tempco_0/tempco_1.log | 91 s | 4035 | 1262 | 26 k |
-| offset | 41 | 11 | 1832 s | slow_sample_6/attempt_4.log | 71 s | 6975 | 2433 | 33 k |
-| offset_duty | 4 | 0 | 220 s | slow_duty_0.49_sample_2/attempt_1.log | 74 s | 3322 | 1071 | 24 k |
-| pd | 3 | 0 | 129 s | slow/run.log | 45 s | 1150 | 164 | 5 k |
-| ripple | 122 | 32 | 5421 s | slow_sample_6/attempt_4.log | 83 s | 6975 | 2433 | 33 k |
-| seqtb | 3 | 0 | 91 s | typ/offset/model_offset_1.log | 54 s | 3104 | 973 | 19 k |
-| sequence_dvdd_low | 1 | 0 | 550 s | fast/dvdd_low/startup_1.log | 550 s | 41914 | 11442 | 171 k |
-| sequence_pd_in_ramp | 1 | 0 | 661 s | slow/pd_in_ramp/startup_1.log | 661 s | 47127 | 13627 | 209 k |
-| sequence_together | 4 | 3 | 1263 s | slow/together/startup_4.log | 1113 s | 91471 | 27013 | 368 k |
-| startup | 10 | 4 | 1800 s | slow/pd/startup_4.log | 312 s | 22671 | 7062 | 95 k |
-| startup_dvdd_last | 10 | 7 | 1230 s | typ/dvdd_last/startup_4.log | 512 s | 39280 | 11926 | 162 k |
-| startup_low_current | 6 | 3 | 624 s | slow/low_current/startup_4.log | 296 s | 22980 | 7071 | 96 k |
-| supply_ripple | 9 | 6 | 913 s | fast/attempt_4.log | 233 s | 17832 | 5822 | 81 k |
-| supply_step | 5 | 2 | 499 s | typ/attempt_2.log | 151 s | 8580 | 2871 | 53 k |
-| tempco | 19 | 4 | 954 s | slow/tempco_-40_1.log | 70 s | 3925 | 1161 | 29 k |
-| trim27 | 16 | 4 | 778 s | typ/search_1.log | 78 s | 5170 | 1626 | 32 k |
-| trim_units | 30 | 0 | 1 s | typ_sample_18/run.log | 0 s | 0 | 0 | 0 k |
-| vtemp_ac | 3 | 0 | 10 s | typ/run.log | 4 s | 0 | 0 | 1 k |
-| whole | 4 | 1 | 909 s | slow/attempt_1.log | 313 s | 19744 | 6526 | 95 k |
+| loopstep | 6 | 3 | 502 s | typ/attempt_2.log | 114 s | 7624 | 2484 | 50 k |
+| lvlshift | 5 | 0 | 9 s | typ/run.log | 2 s | 20328 | 157 | 42 k |
+| model | 17 | 3 | 598 s | typ/tempco_85/tempco_2.log | 71 s | 4026 | 1369 | 25 k |
+| offset | 41 | 11 | 2013 s | slow_sample_6/attempt_4.log | 87 s | 6975 | 2433 | 33 k |
+| offset_duty | 4 | 0 | 239 s | slow_duty_0.51_sample_2/attempt_1.log | 76 s | 3362 | 1065 | 25 k |
+| pd | 3 | 0 | 140 s | fast/run.log | 55 s | 1252 | 167 | 6 k |
+| ripple | 122 | 32 | 5626 s | typ_sample_21/attempt_4.log | 83 s | 6928 | 2389 | 32 k |
+| seqtb | 3 | 0 | 81 s | typ/offset/model_offset_1.log | 47 s | 3104 | 973 | 19 k |
+| sequence_dvdd_low | 1 | 0 | 541 s | fast/dvdd_low/startup_1.log | 541 s | 41914 | 11442 | 171 k |
+| sequence_pd_in_ramp | 1 | 0 | 656 s | slow/pd_in_ramp/startup_1.log | 656 s | 47127 | 13627 | 209 k |
+| sequence_together | 4 | 3 | 1247 s | slow/together/startup_4.log | 1117 s | 91471 | 27013 | 368 k |
+| startup | 10 | 4 | 1636 s | slow/pd/startup_4.log | 299 s | 22671 | 7062 | 95 k |
+| startup_dvdd_last | 10 | 7 | 1184 s | typ/dvdd_last/startup_4.log | 487 s | 39280 | 11926 | 162 k |
+| startup_low_current | 6 | 3 | 663 s | slow/low_current/startup_4.log | 298 s | 22980 | 7071 | 96 k |
+| supply_ripple | 9 | 6 | 910 s | fast/attempt_4.log | 211 s | 17832 | 5822 | 81 k |
+| supply_step | 5 | 2 | 484 s | fast/attempt_2.log | 148 s | 8689 | 2678 | 53 k |
+| tempco | 19 | 4 | 1121 s | slow/tempco_27_1.log | 79 s | 3865 | 1096 | 25 k |
+| trim27 | 16 | 4 | 900 s | slow/search_1.log | 92 s | 5102 | 1453 | 33 k |
+| trim_units | 30 | 0 | 1 s | typ_sample_23/run.log | 0 s | 0 | 0 | 0 k |
+| vtemp_ac | 3 | 0 | 7 s | typ/run.log | 3 s | 0 | 0 | 1 k |
+| whole | 4 | 1 | 818 s | slow/attempt_1.log | 282 s | 19744 | 6526 | 95 k |
 
 No stimulus runs twice but one. The start-up bench's wake from PD, the whole bench's stimulus, ends once the
 core has reached its operating point (200 us). The model bench at typ still repeats the tempco bench's five
